@@ -1,0 +1,37 @@
+# ==============================================================================
+# Makefile                             build, test and sign off sapdet
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/sapdet.toml
+
+.PHONY: all test rf signoff clean
+
+all: mode
+
+include mk/logic.mk
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+rf: all
+	signoff sim $(CONFIG) rf --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# Records outside the sign-off run
+# ------------------------------------------------------------------------------
+
+.PHONY: sweep-power
+
+sweep-power: all
+	signoff sim $(CONFIG) sweep_power --corner tt

@@ -1,0 +1,70 @@
+sapdet gain bench
+* ==============================================================================
+* gain.sp                              test-mode gain against normal gain
+* ==============================================================================
+
+.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.20 inject=0
+
+.include ../cells/sapdet_core.sp
+.include ../cells/sapdet_lines.sp
+.include probed.inc
+.include pins.inc
+
+rrf    rfin  0     50
+xdut   rfin det vout vref tin iref tm0 tm1 vdd 0   sapdet_probed
+
+* small current drawn from the detector node, with the replica free
+iinj   det   0     {inject}
+
+.control
+set num_threads=1
+* readings kept in the constant plot, which outlives each analysis
+let detector = vector(2)
+let readout = vector(2)
+let tester = vector(4)
+
+* normal gain from a 100 nA step at the detector
+op
+let detector[0] = v(det) - v(vref)
+let readout[0] = v(vout) - v(vref)
+alterparam inject=100n
+reset
+op
+let detector[1] = v(det) - v(vref)
+let readout[1] = v(vout) - v(vref)
+
+* gain mode, tin pairs 30 mV apart at both ends of the range
+alterparam inject=0
+alterparam tm1v=1
+alterparam tinv=0.20
+reset
+op
+let tester[0] = v(vout)
+alterparam tinv=0.23
+reset
+op
+let tester[1] = v(vout)
+alterparam tinv=0.47
+reset
+op
+let tester[2] = v(vout)
+alterparam tinv=0.50
+reset
+op
+let tester[3] = v(vout)
+
+let normal = (readout[1] - readout[0])/(detector[1] - detector[0])
+let test_low = (tester[1] - tester[0])/(0.1*0.03)
+let test_high = (tester[3] - tester[2])/(0.1*0.03)
+let error_low = 100*abs(test_low/normal - 1)
+let error_high = 100*abs(test_high/normal - 1)
+let worst = max(error_low, error_high)
+echo normal_gain = $&normal
+echo test_gain_low = $&test_low
+echo test_gain_high = $&test_high
+echo error_low_pct = $&error_low
+echo error_high_pct = $&error_high
+echo error_pct = $&worst
+.endc
+
+.end

@@ -1,0 +1,39 @@
+sapdet rf bench
+* ==============================================================================
+* rf.sp                                whole channel at 41 GHz, -25 dBm
+* ==============================================================================
+
+.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
+.param frf=41g prf=3.1623u ton=4n tramp=2n tstop=150n
+* open-circuit peak of a 50 ohm source that makes prf available
+.param vpk={sqrt(8*50*prf)}
+
+.include ../cells/sapdet.sp
+.include pins.inc
+
+* 50 ohm source, envelope ramped to avoid a step at the input
+brf    rfs   0     v = {vpk}*sin(6.283185307*{frf}*time)*min(1, max(0, (time-{ton})/{tramp}))
+rrf    rfs   rfin  50
+
+xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+
+.option method=gear reltol=1e-4
+.tran 1p {tstop} 0 1.2p
+
+* dark reading before the envelope starts
+.meas tran det_dark   avg par('v(xdut.xcore.det)-v(vref)') from=1n   to=3n
+.meas tran out_dark   avg par('v(vout)-v(vref)')           from=1n   to=3n
+
+* both read at the end, the detector behind its 15 kohm and the amplifier input
+.meas tran det_rf     avg par('v(xdut.xcore.det)-v(vref)') from={tstop-10n} to={tstop}
+.meas tran out_mid    avg par('v(vout)-v(vref)')           from={tstop-60n} to={tstop-50n}
+.meas tran out_rf     avg par('v(vout)-v(vref)')           from={tstop-10n} to={tstop}
+.meas tran vout_min   min v(vout)                from=1n   to={tstop}
+
+.meas tran responsivity_vpw param='(det_dark-det_rf)/prf'
+.meas tran output_vpw       param='(out_dark-out_rf)/prf'
+* fraction still to settle, from the last 50 ns of an exponential approach
+.meas tran out_creep_pct    param='100*(out_mid-out_rf)/(out_dark-out_rf)'
+
+
+.end

@@ -1,0 +1,21 @@
+* ==============================================================================
+* sapdet_bias.sp                       PMOS mirror bank from one reference
+* ==============================================================================
+* Unit device: sg13_lv_pmos w=2u l=1u, one finger, 1 uA at the 10 uA reference.
+* Long L keeps the mirror ratio within a percent over the supply range.
+
+.subckt sapdet_bias pbias idet irep iptc vdd
+
+* reference diode, 10 units
+xref   pbias pbias vdd vdd  sg13_lv_pmos w=20u  l=1u ng=10
+
+* detector, 3 units
+xdet   idet  pbias vdd vdd  sg13_lv_pmos w=6u   l=1u ng=3
+
+* replica, 24 units, eight detector units at eight times the current
+xrep   irep  pbias vdd vdd  sg13_lv_pmos w=48u  l=1u ng=24
+
+* PTC diode, 70 units
+xptc   iptc  pbias vdd vdd  sg13_lv_pmos w=140u l=1u ng=70
+
+.ends sapdet_bias

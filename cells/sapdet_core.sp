@@ -1,0 +1,32 @@
+* ==============================================================================
+* sapdet_core.sp                       drawn core of the detector channel
+* ==============================================================================
+* The lines stay outside the core. Benches include this file; the leaf
+* blocks are listed cells of the sign-off configuration.
+
+.include sapdet_bias.sp
+.include sapdet_detector.sp
+.include sapdet_ptc.sp
+.include sapdet_testmux.sp
+.include sapdet_mode.sp
+.include sapdet_opamp.sp
+.include sapdet_feedback.sp
+
+.subckt sapdet_core rfn ptcn ptcr vout vref tin iref tm0 tm1 vdd vss
+
+* bias and detector side
+xbias  iref det vref ptcr vdd                 sapdet_bias
+xptc   rfn ptcn ptcr vss                      sapdet_ptc
+xdet   rfn det vref vss                       sapdet_detector
+
+* mode decode and input selection
+xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
++      sapdet_mode
+xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
++      vdd vss sapdet_testmux
+
+* readout amplifier, gain 10 returned to the replica
+xamp   inp fb vout iref vdd vss               sapdet_opamp
+xfb    vout fb vref vss                       sapdet_feedback
+
+.ends sapdet_core

@@ -1,0 +1,150 @@
+=====================
+sapdet design notes
+=====================
+
+These notes record where the channel departs from its plan, and every design
+failure met while the first cut was built, each with its cause and fix. All
+figures are schematic simulations in ngspice on the kit's models. A figure
+named after a bench comes from ``signoff sim signoff/sapdet.toml BENCH
+--corner CORNER``. Figures marked *fixture* come from detector-side and
+amplifier-side decks that were run while the blocks were sized and are not
+kept in the repository.
+
+1. Departures from the plan
+===========================
+
+The following table lists each value of the plan that simulation moved, with
+the reason.
+
++-------------------------+----------------+------------------+---------------------------------------------+
+| Quantity                | Plan           | Design           | Reason                                      |
++=========================+================+==================+=============================================+
+| PTC diode inversion     | about 0.3      | about 2          | At 0.3 (W near 80 um) its 43 fF and 5.3 mS  |
+| coefficient             |                | (w=20u l=0.13u   | of gate and channel loss at 41 GHz swamp    |
+|                         |                | ng=16, 70 uA)    | the node. 15 fF now sets the L-section's    |
+|                         |                |                  | shunt capacitance (fixture, tt).            |
++-------------------------+----------------+------------------+---------------------------------------------+
+| detector tap k          | 0.35 to 0.5    | 0.53 (13.5 fF)   | Trades responsivity (840 V/W at tt) against |
+|                         |                |                  | drift, which worsens as k rises.            |
++-------------------------+----------------+------------------+---------------------------------------------+
+| detector size           | area for 3 mV  | w=1.6u l=0.5u    | Longer or larger detectors lose             |
+|                         | dark offset    |                  | rectification in the non-quasi-static       |
+|                         |                |                  | channel (5u/4u gave 518 V/W, fixture).      |
++-------------------------+----------------+------------------+---------------------------------------------+
+| detector swing          | at most 20 mV  | about 27 mV peak | Follows from k. The model must carry the    |
+| at -25 dBm              |                |                  | detector's ln I0 term, not its square law.  |
++-------------------------+----------------+------------------+---------------------------------------------+
+| R1                      | near 350 kohm  | 536 kohm         | rhigh falls at bcs and when hot, and R1     |
+|                         |                | (2 rhigh units)  | came to 221 kohm at ff_hot, where R_REP/R1  |
+|                         |                |                  | was 0.77%. Now 337 kohm and 0.50% there.    |
++-------------------------+----------------+------------------+---------------------------------------------+
+| bypass across R1 : R2   | 9 : 1          | 7 : 1            | The input pair and the string's substrate   |
+|                         |                |                  | add about 1 pF at fb. With 9 : 1 the        |
+|                         |                |                  | closed-loop gain peaked 14% near 300 kHz.   |
++-------------------------+----------------+------------------+---------------------------------------------+
+| drift budget at 100 C   | within 8%      | -13% (drift      | See note 2.2.                               |
+|                         |                | bench, tt)       |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
+
+2. Design failures, causes and fixes
+====================================
+
+2.1 Reference current sunk the wrong way
+----------------------------------------
+The first detector fixture pushed 10 uA into pbias. The pin is a current
+sunk by the chip's bias generator, so the source now draws it from the pin to
+ground with its 10 Mohm and 1 pF, as in ``benches/pins.inc``.
+
+2.2 PTC compensation weaker than the quasi-static estimate
+----------------------------------------------------------
+With ``rfmode=1`` the kit's MOS models switch on non-quasi-static channel
+effects. Both diodes run above their transit frequency at 41 GHz, so the PTC
+diode's RF conductance (2.16 mS) is well above its DC value nV_T/I (1.27 mS),
+and the excess barely moves with temperature. The node swing rises only about
+3% from 27 to 100 C against the 11% of the plan's equation. Short, narrow
+fingers recover part of it. What remains is about -10% at 100 C on the
+detector fixture and -13% on the drift bench, which also applies the
+reference current's 1% drift (section 2.9) and the real amplifier load. The
+specification's 15% holds at tt. No further trim of inversion level, PTC
+width, PTC current (40 to 80 uA) or tap ratio gained more than 1% (fixture,
+tt).
+
+2.3 Longer detectors lose rectification
+---------------------------------------
+A 5u/4u detector gave 518 V/W and -14.6% drift, 2u/1u gave -12.7%, and
+1.6u/0.5u gives -11% on the fixture. The short detector was kept. Its area of
+0.8 um2 makes the dark detector-to-replica offset 3.8 mV sigma (offset bench,
+30 samples at tt), against the plan's 3 mV 3 sigma. The wafer-sort reading
+removes it at 27 C, but section 2.10 shows what remains over temperature.
+
+2.4 Op-amp systematic offset
+----------------------------
+Node x sat about 90 mV below the load mirror's diode, and with the mirror's
+gds of about 3 uS the systematic offset was 1.1 to 1.7 mV. The output NMOS
+(w=48u l=1u ng=4) is now sized for the mirror's Vgs at six times its current,
+which holds x near the diode. A 120u/1u output device had pulled x into the
+mirror's linear region (5.4 mV at ff_hot).
+
+2.5 Closed-loop gain peaking
+----------------------------
+See the bypass ratio in section 1. The response is now flat within +3 to -6%
+up to 300 kHz on the amplifier fixture. The remaining doublet leaves a slow
+tail of about 2 us, which makes an early reading of the rf bench understate
+the output.
+
+2.6 Closed-loop gain below 10
+-----------------------------
+The loop gain is about 40 dB (loop bench, 40.3 dB at tt), because the kit's
+NMOS reach only 30 to 40 of gm/gds at these currents. The closed-loop gain is
+9.87 to 9.90 at tt (gain bench, 9.905). Test mode reads through the same loop,
+so the test gain row does not see it, and the output row has margin. A
+cascode would restore it and is left for a later revision.
+
+2.7 Detector node settles behind the amplifier input
+----------------------------------------------------
+The detector's 11 kohm and the 15 kohm isolation charge the input pair's gate
+capacitance (about 0.5 pF), a time constant near 13 ns. A 16 ns transient
+read 508 V/W where the settled value is 840 V/W. The drift and noise benches
+now read the detector 40 to 45 ns after the envelope starts, and the rf bench
+at 140 to 150 ns.
+
+2.8 ngspice measurement traps
+-----------------------------
+A differential vector ``v(a,b)`` is not available to ``.meas`` in this
+ngspice, so the rf and disturb benches measure ``par('v(a)-v(b)')``. Vectors
+made with ``let`` after an analysis belong to that analysis's plot and vanish
+with the next one, so the gain and noise benches keep their readings in the
+constant plot.
+
+2.9 Reference current drift over temperature
+--------------------------------------------
+The responsivity follows 1/I_PTC, and I_PTC is mirrored from iref. A
+bias generator that is proportional to absolute temperature would cancel the
+compensation (about -20% at 100 C). The iref pin must therefore be held
+within 1% of its 27 C value from 0 to 100 C, and the drift bench applies that
+1% in the direction that lowers the hot responsivity.
+
+2.10 Dark offset left after the 27 C reading
+--------------------------------------------
+The loop subtracts one dark reading taken at 27 C. The mismatch of the
+detector and replica mirrors gives an offset of nV_T ln(ratio), which grows
+with absolute temperature, and the detector's small area adds its own part.
+The darkdrift bench reads the dark offset at 0, 27 and 100 C on the same
+mismatch sample. Over 30 samples at tt the residue is 3 sigma -478 to
++200 uV input-referred (mean about -140 uV at 100 C), against the project's
+row of 63 uV (5% of the -25 dBm signal at 400 V/W). It is open. The fix
+needs mirrors for the detector and replica of much larger area in strong
+inversion, and a detector of larger area, which section 2.3 rules out as the
+detector is drawn today.
+
+2.11 Mode decoder pins unknown to Yosys
+---------------------------------------
+``check -assert`` reported outputs with no driver because Yosys did not know
+the kit cells' pin directions. The script reads the Liberty with
+``read_liberty -lib`` before synthesis.
+
+2.12 Whole-channel transient too long
+-------------------------------------
+The first rf bench ran 250 ns with a control block that repeated the netlist's
+transient, and was stopped after 18 minutes of CPU at tt. The transient now
+runs once, for 150 ns, and takes 319 s of CPU at tt.
