@@ -5,7 +5,7 @@ sapdet noise bench
 * An estimate: output noise density from .noise, divided by the readout gain
 * at 10 kHz and the detector's responsivity from a short transient.
 
-.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
+.param vdd=1.2 tm0v=1 tm1v=0 tinv=0.35
 .param frf=41g prf=3.1623u ton=4n tramp=2n
 .param vpk={sqrt(8*50*prf)}
 
@@ -30,12 +30,16 @@ let gamma = 0
 let readout_gain = 0
 let density = 0
 
-tran 1p 45n 0 1.2p
+* detector read in offset mode, where it settles within 20 ns
+tran 1p 25n 0 1.2p
 let signal = v(det) - v(vref)
 meas tran det_dark avg signal from=1n  to=3n
-meas tran det_rf   avg signal from=40n to=45n
+meas tran det_rf   avg signal from=20n to=25n
 let const.gamma = (det_dark - det_rf)/3.1623e-6
 
+* readout gain and noise in normal mode
+alterparam tm0v=0
+reset
 ac dec 1 10k 10k
 let const.readout_gain = mag((v(vout) - v(vref))/(v(det) - v(vref)))
 

@@ -4,7 +4,7 @@ sapdet rf bench
 * ==============================================================================
 
 .param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
-.param frf=41g prf=3.1623u ton=4n tramp=2n tstop=150n
+.param frf=41g prf=3.1623u ton=4n tramp=2n tstop=200n
 * open-circuit peak of a 50 ohm source that makes prf available
 .param vpk={sqrt(8*50*prf)}
 

@@ -3,9 +3,9 @@ sapdet responsivity against power
 * sweep_power.sp                       detector responsivity, -40 to -20 dBm
 * ==============================================================================
 * A record outside the sign-off run (make sweep-power). Each point is a short
-* transient read at the detector, as in the drift bench.
+* transient read at the detector in offset mode, as in the drift bench.
 
-.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
+.param vdd=1.2 tm0v=1 tm1v=0 tinv=0.35
 .param frf=41g prf=1u ton=4n tramp=2n
 .param vpk={sqrt(8*50*prf)}
 
@@ -25,10 +25,10 @@ foreach below 40 35 30 25 20
   let watts = 1e-3*10^(-$below/10)
   alterparam prf = $&watts
   reset
-  tran 1p 45n 0 1.2p
+  tran 1p 25n 0 1.2p
   let signal = v(xdut.xcore.det) - v(vref)
   meas tran det_dark avg signal from=1n  to=3n
-  meas tran det_rf   avg signal from=40n to=45n
+  meas tran det_rf   avg signal from=20n to=25n
   let gamma = (det_dark - det_rf)/watts
   echo responsivity_vpw_minus_$below = $&gamma
   destroy all

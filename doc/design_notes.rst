@@ -100,13 +100,27 @@ NMOS reach only 30 to 40 of gm/gds at these currents. The closed-loop gain is
 so the test gain row does not see it, and the output row has margin. A
 cascode would restore it and is left for a later revision.
 
-2.7 Detector node settles behind the amplifier input
-----------------------------------------------------
-The detector's 11 kohm and the 15 kohm isolation charge the input pair's gate
-capacitance (about 0.5 pF), a time constant near 13 ns. A 16 ns transient
-read 508 V/W where the settled value is 840 V/W. The drift and noise benches
-now read the detector 40 to 45 ns after the envelope starts, and the rf bench
-at 140 to 150 ns.
+2.7 Detector node settles slowly in normal mode
+------------------------------------------------
+In normal mode the detector node is tied through 15 kohm to the amplifier's
+input, and its reading settles only as the readout loop does. On a 250 ns
+run of the rf deck at tt (scratch copy with extra measures), the
+detector-to-replica shift read -1.75, -2.36, -2.60, -2.69, -2.66, -2.62 and
+-2.61 mV at 20, 45, 70, 100, 150, 200 and 250 ns. In offset mode, with the
+detector's gate open, the same shift reads -2.63 mV from 20 ns on, within
+0.5% of the settled normal-mode value, since neither load draws DC. The drift,
+noise and power-sweep benches therefore read the detector in offset mode at
+20 to 25 ns. The rf bench stays in normal mode and reads at 190 to 200 ns,
+where the detector is within 0.3% of its 250 ns value.
+
+The output itself follows the feedback string's doublet. With the 7 : 1
+bypass, the ratio of vout - vref to fb - vref sits near 8.7 a few hundred
+nanoseconds after a step and creeps towards 10 over microseconds (about
+2 us, R1 || R2 against the bypass). An AC run from the detector node gives
+9.9 at DC, 10.0 at 160 kHz, 8.9 at 630 kHz and 8.0 at 2.5 MHz. The rf bench's
+output reading is therefore early and understates the settled output by
+about 11%. A flat response needs the bypass ratio matched to the real fb
+capacitance, which is left open.
 
 2.8 ngspice measurement traps
 -----------------------------
@@ -147,4 +161,4 @@ the kit cells' pin directions. The script reads the Liberty with
 -------------------------------------
 The first rf bench ran 250 ns with a control block that repeated the netlist's
 transient, and was stopped after 18 minutes of CPU at tt. The transient now
-runs once, for 150 ns, and takes 319 s of CPU at tt.
+runs once, for 200 ns.

@@ -14,21 +14,19 @@ mode decoder's flow come later.
 ## 1. Block diagram
 
 ```
-            sapdet_lines                       sapdet_core
-         +----------------+   +-------------------------------------------------+
- rfin ---| series line    |rfn|--+--[tap cmim]--+ det                            |
- (50 ohm)| shunt stub     |---|  |              |                                |
-         | PTC line       |   |  |     detector NMOS (3 uA)   15k   +--------+    |
-         +----------------+   |  |              +---[rppd]--[gate]-|+       |    |
-              ptcn  ptcr      |  +--[cmim]--+ ptcn                 | opamp  |----+-- vout
-                |     |       |             |                +----|-       |    |
-                +-----+-------|     PTC NMOS (70 uA)         |    +--------+    |
-                              |                              |   R2 (9 x) R1    |
-                              |  replica, 8 units (24 uA) ---+---------------+--+-- vref
-                              |  bias mirror bank <--- iref                  |  |
-                              |  test mux: replica gate, divider 0.1 <--- tin   |
-                              |  mode decoder (sg13g2_stdcell) <--- tm0, tm1    |
-                              +-------------------------------------------------+
+ sapdet_lines           sapdet_ptc / sapdet_detector          sapdet_testmux      sapdet_opamp
+                                                                                  sapdet_feedback
+ rfin -[series L]-+- rfn -[tap cmim]-+- det -[15 kohm]-[normal gate]-+
+                  |                  |                               |
+               [stub]           detector NMOS    tin -[gate]-[divider, 0.1]-[gain gate]-+
+                  |              (3 uA)                              |        |
+                  +-[cmim]-+ ptcn                vref -[offset gate]-+        |
+                           |                                         +-> (+)  |
+              PTC NMOS ----+-[PTC line]- ptcr -[1 pF]                   amp ---+--- vout
+              (70 uA)                                         fb ----> (-)     |
+                                                               |              |
+ replica, 8 detector units (24 uA) --- vref ---[R1]--- fb ---[R2]------------+
+ sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 -> gate enables
 ```
 
 ## 2. Results
