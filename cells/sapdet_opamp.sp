@@ -1,11 +1,10 @@
 * ==============================================================================
 * sapdet_opamp.sp                      two-stage Miller readout op-amp
 * ==============================================================================
-* The output NMOS is sized for about the load mirror's Vgs at six times its
-* current, so node x sits near the mirror diode over corners and the
-* systematic offset stays under 0.4 mV. A wider output NMOS lowers its
-* saturation voltage only a little (weak inversion floor near 0.15 V at ff,
-* 100 C) but pulls x down into the mirror's linear region.
+* The output NMOS has the load mirror's L and six times its W/L, so node x
+* sits at the mirror diode's voltage at every temperature. A short output
+* device (48u/1u) left a systematic offset that moved by -150 uV from 27 to
+* 100 C, which the wafer-sort dark reading cannot remove.
 
 .subckt sapdet_opamp inp inn out pbias vdd vss
 
@@ -26,14 +25,16 @@ xmo    x     d     vss   vss   sg13_lv_nmos w=20u  l=4u ng=2
 * ------------------------------------------------------------------------------
 * second stage, 30 uA
 * ------------------------------------------------------------------------------
-xout   out   x     vss   vss   sg13_lv_nmos w=48u  l=1u ng=4
+* mirror's L, 6 times its W/L for 30 uA
+xout   out   x     vss   vss   sg13_lv_nmos w=120u l=4u ng=12
 xload  out   pbias vdd   vdd   sg13_lv_pmos w=60u  l=1u ng=30
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
+* 0.73 pF for the output device's gate, 3.6 kohm nulling resistor
 xrz    x     z     vss         rppd w=1u l=14u
-xcc    z     out               cap_cmim w=18u l=18u
+xcc    z     out               cap_cmim w=22u l=22u
 
 * ------------------------------------------------------------------------------
 * wire loads (estimates)

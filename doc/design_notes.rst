@@ -34,15 +34,15 @@ the reason.
 | detector swing          | at most 20 mV  | about 27 mV peak | Follows from k. The model must carry the    |
 | at -25 dBm              |                |                  | detector's ln I0 term, not its square law.  |
 +-------------------------+----------------+------------------+---------------------------------------------+
-| R1                      | near 350 kohm  | 536 kohm         | rhigh falls at bcs and when hot, and R1     |
+| R1                      | near 350 kohm  | 540 kohm         | rhigh falls at bcs and when hot, and R1     |
 |                         |                | (2 rhigh units)  | came to 221 kohm at ff_hot, where R_REP/R1  |
-|                         |                |                  | was 0.77%. Now 337 kohm and 0.50% there.    |
+|                         |                |                  | was 0.77%. Now 370 kohm there.              |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | bypass across R1 : R2   | 9 : 1          | 7 : 1            | The input pair and the string's substrate   |
 |                         |                |                  | add about 1 pF at fb. With 9 : 1 the        |
 |                         |                |                  | closed-loop gain peaked 14% near 300 kHz.   |
 +-------------------------+----------------+------------------+---------------------------------------------+
-| drift budget at 100 C   | within 8%      | -13% (drift      | See note 2.2.                               |
+| drift budget at 100 C   | within 8%      | -10.8% (drift    | See note 2.2.                               |
 |                         |                | bench, tt)       |                                             |
 +-------------------------+----------------+------------------+---------------------------------------------+
 
@@ -63,9 +63,9 @@ diode's RF conductance (2.16 mS) is well above its DC value nV_T/I (1.27 mS),
 and the excess barely moves with temperature. The node swing rises only about
 3% from 27 to 100 C against the 11% of the plan's equation. Short, narrow
 fingers recover part of it. What remains is about -10% at 100 C on the
-detector fixture and -13% on the drift bench, which also applies the
-reference current's 1% drift (section 2.9) and the real amplifier load. The
-specification's 15% holds at tt. No further trim of inversion level, PTC
+detector fixture and -10.8% at tt on the drift bench, which also applies the
+reference current's 1% drift (section 2.9). The specification's 15% holds at
+every corner (README, section 2). No further trim of inversion level, PTC
 width, PTC current (40 to 80 uA) or tap ratio gained more than 1% (fixture,
 tt).
 
@@ -81,20 +81,30 @@ removes it at 27 C, but section 2.10 shows what remains over temperature.
 ----------------------------
 Node x sat about 90 mV below the load mirror's diode, and with the mirror's
 gds of about 3 uS the systematic offset was 1.1 to 1.7 mV. The output NMOS
-(w=48u l=1u ng=4) is now sized for the mirror's Vgs at six times its current,
-which holds x near the diode. A 120u/1u output device had pulled x into the
-mirror's linear region (5.4 mV at ff_hot).
+was first resized to 48u/1u, for the mirror's Vgs at six times its current,
+which held x near the diode at 27 C. The darkdrift bench run in offset mode
+(scratch copy of the project) then showed the amplifier's own offset moving
+by about -150 uV from 27 to 100 C on every sample, since the short output
+device and the 4 um mirror drift apart. The output NMOS now has the mirror's
+L (w=120u l=4u ng=12), which cut that shift to a mean of -26 uV. Its larger
+gate lowered the phase margin to 55 deg at tt, so the Miller capacitor grew
+from 0.49 to 0.73 pF (67.5, 69.3 and 66.6 deg at tt, ss_cold and ff_hot, loop
+bench on the scratch copy).
 
-2.5 Closed-loop gain peaking
+2.5 Feedback factor not flat
 ----------------------------
-See the bypass ratio in section 1. The response is now flat within +3 to -6%
-up to 300 kHz on the amplifier fixture. The remaining doublet leaves a slow
-tail of about 2 us, which makes an early reading of the rf bench understate
-the output.
+With a 9 : 1 bypass the closed-loop gain peaked 14% near 300 kHz on the
+amplifier fixture, so the bypass was cut to 7 : 1. A loop-bench variant that
+prints 1/beta = (vout - vref)/(fb - vref) then showed the cause. The substrate
+capacitance spread along R2 (18 units of rhigh w=1u l=180u) lifts 1/beta to
+11.2 near 200 kHz, and no end-to-end bypass can cancel a distributed load.
+The units are now w=0.5u l=90u, a quarter of the area for the same
+resistance. 1/beta is then 10.0 at DC, 9.9 at 300 kHz, 9.5 at 2 MHz and 8.9
+above 100 MHz (tt). A 7.5 : 1 bypass gives a 4% bump at 300 kHz instead.
 
 2.6 Closed-loop gain below 10
 -----------------------------
-The loop gain is about 40 dB (loop bench, 40.3 dB at tt), because the kit's
+The loop gain is about 40 dB (loop bench, 43.2 dB at tt), because the kit's
 NMOS reach only 30 to 40 of gm/gds at these currents. The closed-loop gain is
 9.87 to 9.90 at tt (gain bench, 9.905). Test mode reads through the same loop,
 so the test gain row does not see it, and the output row has margin. A
@@ -113,14 +123,15 @@ noise and power-sweep benches therefore read the detector in offset mode at
 20 to 25 ns. The rf bench stays in normal mode and reads at 190 to 200 ns,
 where the detector is within 0.3% of its 250 ns value.
 
-The output itself follows the feedback string's doublet. With the 7 : 1
-bypass, the ratio of vout - vref to fb - vref sits near 8.7 a few hundred
-nanoseconds after a step and creeps towards 10 over microseconds (about
-2 us, R1 || R2 against the bypass). An AC run from the detector node gives
-9.9 at DC, 10.0 at 160 kHz, 8.9 at 630 kHz and 8.0 at 2.5 MHz. The rf bench's
-output reading is therefore early and understates the settled output by
-about 11%. A flat response needs the bypass ratio matched to the real fb
-capacitance, which is left open.
+The output follows the feedback string. Its ratio of vout - vref to
+fb - vref is 8.7 at 150 to 200 ns after the envelope starts (rf deck at tt,
+scratch copy with extra measures, before and after the narrow units of 2.5),
+and reaches the DC value of 10 only with the string's time constant
+(R1 || R2 against the bypass, about 2 us). The rf bench's output reading is
+therefore early and understates the settled output by about 12%. A readout
+that settles within its 1 MHz video bandwidth needs a string of lower
+impedance, which DR-2 limits through R_REP/R1, or a flat capacitive divider
+across the whole string. It is open.
 
 2.8 ngspice measurement traps
 -----------------------------
@@ -144,10 +155,18 @@ The loop subtracts one dark reading taken at 27 C. The mismatch of the
 detector and replica mirrors gives an offset of nV_T ln(ratio), which grows
 with absolute temperature, and the detector's small area adds its own part.
 The darkdrift bench reads the dark offset at 0, 27 and 100 C on the same
-mismatch sample. Over 30 samples at tt the residue is 3 sigma -478 to
-+200 uV input-referred (mean about -140 uV at 100 C), against the project's
-row of 63 uV (5% of the -25 dBm signal at 400 V/W). It is open. The fix
-needs mirrors for the detector and replica of much larger area in strong
+mismatch sample, against the project's row of 63 uV (5% of the -25 dBm
+signal at 400 V/W). The attempts so far are recorded below.
+
+1. First cut (sign-off run of 8b892e4): 3 sigma -477 to +199 uV at tt, with
+   a mean near -140 uV at 100 C.
+2. Output NMOS of the amplifier given the mirror's L (section 2.4), which
+   removes the amplifier's systematic drift: -346 to +322 uV on a scratch
+   copy. The mean is now near zero and the spread (111 uV sigma at 100 C)
+   comes from the detector, the replica and their mirrors.
+
+The row is still missed and stays in signoff/pending. The next attempt needs
+mirrors for the detector and the replica of much larger area in strong
 inversion, and a detector of larger area, which section 2.3 rules out as the
 detector is drawn today.
 
@@ -161,4 +180,5 @@ the kit cells' pin directions. The script reads the Liberty with
 -------------------------------------
 The first rf bench ran 250 ns with a control block that repeated the netlist's
 transient, and was stopped after 18 minutes of CPU at tt. The transient now
-runs once, for 200 ns.
+runs once, for 200 ns, in 429 s of CPU at tt and 459 s at ss_cold (sign-off
+run of 8b892e4). That is still above the plan's 6 minutes at ss_cold.
