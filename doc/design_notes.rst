@@ -42,7 +42,7 @@ the reason.
 |                         |                |                  | add about 1 pF at fb. With 9 : 1 the        |
 |                         |                |                  | closed-loop gain peaked 14% near 300 kHz.   |
 +-------------------------+----------------+------------------+---------------------------------------------+
-| drift budget at 100 C   | within 8%      | -10.8% (drift    | See note 2.2.                               |
+| drift budget at 100 C   | within 8%      | -10.7% (drift    | See note 2.2.                               |
 |                         |                | bench, tt)       |                                             |
 +-------------------------+----------------+------------------+---------------------------------------------+
 
@@ -63,7 +63,7 @@ diode's RF conductance (2.16 mS) is well above its DC value nV_T/I (1.27 mS),
 and the excess barely moves with temperature. The node swing rises only about
 3% from 27 to 100 C against the 11% of the plan's equation. Short, narrow
 fingers recover part of it. What remains is about -10% at 100 C on the
-detector fixture and -10.8% at tt on the drift bench, which also applies the
+detector fixture and -10.7% at tt on the drift bench, which also applies the
 reference current's 1% drift (section 2.9). The specification's 15% holds at
 every corner (README, section 2). No further trim of inversion level, PTC
 width, PTC current (40 to 80 uA) or tap ratio gained more than 1% (fixture,
@@ -88,8 +88,9 @@ by about -150 uV from 27 to 100 C on every sample, since the short output
 device and the 4 um mirror drift apart. The output NMOS now has the mirror's
 L (w=120u l=4u ng=12), which cut that shift to a mean of -26 uV. Its larger
 gate lowered the phase margin to 55 deg at tt, so the Miller capacitor grew
-from 0.49 to 0.73 pF (67.5, 69.3 and 66.6 deg at tt, ss_cold and ff_hot, loop
-bench on the scratch copy).
+from 0.49 to 0.73 pF (67.5, 69.3 and 66.6 deg at tt, ss_cold and ff_hot,
+sign-off run of 4714c95). The loop now crosses over at 2.2 MHz (1.9 MHz at
+ff_hot).
 
 2.5 Feedback factor not flat
 ----------------------------
@@ -106,7 +107,7 @@ above 100 MHz (tt). A 7.5 : 1 bypass gives a 4% bump at 300 kHz instead.
 -----------------------------
 The loop gain is about 40 dB (loop bench, 43.2 dB at tt), because the kit's
 NMOS reach only 30 to 40 of gm/gds at these currents. The closed-loop gain is
-9.87 to 9.90 at tt (gain bench, 9.905). Test mode reads through the same loop,
+9.93 at tt and 9.87 at ff_hot (gain bench, sign-off run of 4714c95). Test mode reads through the same loop,
 so the test gain row does not see it, and the output row has margin. A
 cascode would restore it and is left for a later revision.
 
@@ -128,7 +129,10 @@ fb - vref is 8.7 at 150 to 200 ns after the envelope starts (rf deck at tt,
 scratch copy with extra measures, before and after the narrow units of 2.5),
 and reaches the DC value of 10 only with the string's time constant
 (R1 || R2 against the bypass, about 2 us). The rf bench's output reading is
-therefore early and understates the settled output by about 12%. A readout
+therefore early and understates the settled output. Over the last 50 ns of
+the run the output still moves by 12% (tt) to 20% (ff_hot) of its change,
+after the larger Miller capacitor of 2.4 slowed the loop (sign-off run of
+4714c95). A readout
 that settles within its 1 MHz video bandwidth needs a string of lower
 impedance, which DR-2 limits through R_REP/R1, or a flat capacitive divider
 across the whole string. It is open.
@@ -161,8 +165,8 @@ signal at 400 V/W). The attempts so far are recorded below.
 1. First cut (sign-off run of 8b892e4): 3 sigma -477 to +199 uV at tt, with
    a mean near -140 uV at 100 C.
 2. Output NMOS of the amplifier given the mirror's L (section 2.4), which
-   removes the amplifier's systematic drift: -346 to +322 uV on a scratch
-   copy. The mean is now near zero and the spread (111 uV sigma at 100 C)
+   removes the amplifier's systematic drift: -346 to +322 uV (sign-off run
+   of 4714c95). The mean is now near zero and the spread (111 uV sigma at 100 C)
    comes from the detector, the replica and their mirrors.
 
 The row is still missed and stays in signoff/pending. The next attempt needs
@@ -180,5 +184,5 @@ the kit cells' pin directions. The script reads the Liberty with
 -------------------------------------
 The first rf bench ran 250 ns with a control block that repeated the netlist's
 transient, and was stopped after 18 minutes of CPU at tt. The transient now
-runs once, for 200 ns, in 429 s of CPU at tt and 459 s at ss_cold (sign-off
-run of 8b892e4). That is still above the plan's 6 minutes at ss_cold.
+runs once, for 200 ns, in 448 s of CPU at tt and 463 s at ss_cold (sign-off
+run of 4714c95). That is still above the plan's 6 minutes at ss_cold.

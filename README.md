@@ -32,37 +32,37 @@ mode decoder's flow come later.
 ## 2. Results
 
 All figures below come from the sign-off run that `.ci/run` made on a fresh
-clone of commit 8b892e4, on the schematic netlists (no layout is extracted
+clone of commit 4714c95, on the schematic netlists (no layout is extracted
 yet), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives)
 and ff_hot (ff, 1.32 V, 100 C, bcs passives). The worst corner is named. The
 results are given in the following table.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| responsivity | >= 400 V/W | 692 V/W at ff_hot (829 at tt, 908 at ss_cold) | schematic | rf |
-| responsivity_drift | within 15% | 11.0% at ss_cold (10.8% at tt, 10.5% at ff_hot) | schematic | drift |
+| responsivity | >= 400 V/W | 701 V/W at ff_hot (837 at tt, 915 at ss_cold) | schematic | rf |
+| responsivity_drift | within 15% | 10.9% at ss_cold (10.7% at tt, 10.6% at ff_hot) | schematic | drift |
 | s11 | <= -8 dB | -17.7 dB at ff_hot | schematic | s11 |
-| offset | within 4.5 mV, 3 sigma | 1.87 mV at tt, 30 samples | schematic mismatch | offset |
+| offset | within 4.5 mV, 3 sigma | 1.82 mV at tt, 30 samples | schematic mismatch | offset |
 | psrr | >= 30 dB | 55.8 dB at ss_cold | schematic | psrr |
-| test_gain | <= 2% | 0.25% at ss_cold | schematic | gain |
+| test_gain | <= 2% | 0.20% at ss_cold | schematic | gain |
 | power | <= 250 uW at tt | 182 uW | schematic | power |
-| function_typical | >= 3800 V/W at tt | 7233 V/W | schematic | rf |
-| function | >= 3800 V/W | 6151 V/W at ff_hot | schematic | rf |
-| stability | >= 60 deg | 69.8 deg at tt | schematic | loop |
+| function_typical | >= 3800 V/W at tt | 7365 V/W | schematic | rf |
+| function | >= 3800 V/W | 5986 V/W at ff_hot | schematic | rf |
+| stability | >= 60 deg | 66.6 deg at ff_hot (67.5 at tt) | schematic | loop |
 | model_agreement | <= 10% | not built | model | (pending) |
 | logic_bench | 0 failures | not built | RTL | (pending) |
 | logic_slack | >= 0 ns | not built | routed netlist | (pending) |
 | logic_violations | 0 | not built | routed netlist | (pending) |
-| dark_residue (project) | within 63 uV, 3 sigma | -477 uV at tt, 30 samples, missed | schematic mismatch | darkdrift |
-| nep (stretch) | <= 150 pW/rtHz | 245 pW/rtHz at tt, missed, an estimate from .noise | schematic | noise |
-| supply_disturbance (stretch) | <= 1 mV | 2.36 mV at ff_hot, missed | schematic | disturb |
+| dark_residue (project) | within 63 uV, 3 sigma | -346 uV at tt, 30 samples, missed | schematic mismatch | darkdrift |
+| nep (stretch) | <= 150 pW/rtHz | 244 pW/rtHz at tt, missed, an estimate from .noise | schematic | noise |
+| supply_disturbance (stretch) | <= 1 mV | 2.47 mV at ff_hot, missed | schematic | disturb |
 
 The rf bench reads the output 190 to 200 ns after the envelope starts. The
 feedback string settles over about 2 us (doc/design_notes.rst, 2.7), so this
-reading is early and understates the settled output by about 12%. The
-lowest vout at -25 dBm is 0.225 V at ff_hot, the detector sits at 0.25 to
-0.40 V over the corners, and the dark detector-to-replica offset is 3.8 mV
-sigma at tt (offset bench, 30 samples), which the wafer-sort reading removes
+reading is early and understates the settled output (the output still moved
+by 12 to 20% of its change over the last 50 ns). The lowest vout at -25 dBm
+is 0.227 V at ff_hot, the detector sits at 0.25 to 0.40 V over the corners,
+and the dark detector-to-replica offset is 3.8 mV sigma at tt (offset bench, 30 samples), which the wafer-sort reading removes
 at 27 C.
 
 ## 3. Tools and set-up
@@ -108,9 +108,9 @@ The modes decode as follows: tm1 tm0 = 00 and 11 select the detector (normal),
 
 ## 5. Run times
 
-On 8 cores, `.ci/run` on a fresh clone of commit 8b892e4 took 466 s of wall
-time, most of it the three rf runs in parallel. The rf bench takes 429 s of
-CPU at tt, 459 s at ss_cold and 434 s at ff_hot, above the 6 minutes that the
+On 8 cores, `.ci/run` on a fresh clone of commit 4714c95 took 469 s of wall
+time, most of it the three rf runs in parallel. The rf bench takes 448 s of
+CPU at tt, 463 s at ss_cold and 443 s at ff_hot, above the 6 minutes that the
 plan allows at ss_cold.
 
 ## 6. Repository
