@@ -29,9 +29,11 @@ op
 let offset = 1000*(v(vout) - v(vref))/10
 let dark = 1000*(v(vout2) - v(vref2))/10
 let dark_detector = 1000*(v(xdark.xcore.det) - v(vref2))
+let dark_vout = v(vout2)
 echo offset_mv = $&offset
 echo dark_offset_mv = $&dark
 echo dark_detector_mv = $&dark_detector
+echo dark_vout_v = $&dark_vout
 .endc
 
 .end

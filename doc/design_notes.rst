@@ -169,10 +169,16 @@ signal at 400 V/W). The attempts so far are recorded below.
    of 4714c95). The mean is now near zero and the spread (111 uV sigma at 100 C)
    comes from the detector, the replica and their mirrors.
 
-The row is still missed and stays in signoff/pending. The next attempt needs
-mirrors for the detector and the replica of much larger area in strong
-inversion, and a detector of larger area, which section 2.3 rules out as the
-detector is drawn today.
+3. Mirrors for the detector and the replica of 64 times the area (w=16u
+   l=8u a unit), on a scratch copy and not kept: -324 to +284 uV. The spread
+   barely moves, so the detector's and replica's own mismatch dominates. In
+   weak inversion their current-factor mismatch gives nV_T ln(ratio), which
+   also grows with absolute temperature.
+
+The row is still missed after three recorded attempts and stays in
+signoff/pending. Reaching it needs a detector of larger area, which section
+2.3 rules out as the detector is drawn today, or a loop that reads the dark
+offset at temperature.
 
 2.11 Mode decoder pins unknown to Yosys
 ---------------------------------------
@@ -186,3 +192,18 @@ The first rf bench ran 250 ns with a control block that repeated the netlist's
 transient, and was stopped after 18 minutes of CPU at tt. The transient now
 runs once, for 200 ns, in 448 s of CPU at tt and 463 s at ss_cold (sign-off
 run of 4714c95). That is still above the plan's 6 minutes at ss_cold.
+
+2.13 Output floor with dark mismatch at ff_hot
+----------------------------------------------
+The dark detector-to-replica offset (3.8 mV sigma) moves the dark output by
+ten times as much. The offset bench run at ff_hot with 30 samples
+(``signoff sim signoff/sapdet.toml offset --corner ff_hot --samples 30``)
+gives a dark vout of 0.172 to 0.340 V, 37 mV sigma about 0.25 V. A 3 sigma
+die then sits near 0.14 V dark and near 0.12 V at -25 dBm, below the output
+NMOS's saturation voltage plus 50 mV (about 0.20 V), where the loop gain
+collapses. The plan's fallback, R1 returned to a pedestal below vref, or a
+detector of less mismatch would fix it. The project's output_floor row holds
+the dark output at ff_hot, mean less 3 sigma, to 0.23 V (0.15 V saturation,
+50 mV margin, 30 mV fall at -25 dBm). It reads 0.139 V, is missed, and is
+listed in signoff/pending.
+

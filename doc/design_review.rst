@@ -53,7 +53,11 @@ run that covers it. Figures are schematic simulations; each names its bench
        ss_cold).
      - rf bench prints vout_min, the output NMOS's V_DS: 0.315 V at tt,
        0.379 V at ss_cold, 0.227 V at ff_hot (sign-off run of 4714c95). The
-       dark mismatch run at ff_hot outside CI has not been run.
+       dark mismatch run at ff_hot outside CI (offset bench, 30 samples)
+       gives dark vout down to 0.172 V, 37 mV sigma, so a 3 sigma die leaves
+       saturation at -25 dBm. The output_floor row of the project's
+       configuration holds it (0.139 V against 0.23 V); open and listed
+       (design notes 2.13).
    * - DR-5
      - Distributed capacitance of R2 eats phase margin.
      - high
@@ -102,4 +106,4 @@ run that covers it. Figures are schematic simulations; each names its bench
      - Not fixed. The residue is held to 63 uV by a row of the project's own
        configuration (dark_residue).
      - darkdrift bench, 30 samples at tt: 3 sigma -346 to +322 uV (sign-off
-       run of 4714c95), after two recorded attempts (design notes 2.10). Open, and listed in signoff/pending.
+       run of 4714c95). Three attempts are recorded (design notes 2.10). Open, and listed in signoff/pending.

@@ -34,8 +34,10 @@ mode decoder's flow come later.
 All figures below come from the sign-off run that `.ci/run` made on a fresh
 clone of commit 4714c95, on the schematic netlists (no layout is extracted
 yet), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives)
-and ff_hot (ff, 1.32 V, 100 C, bcs passives). The worst corner is named. The
-results are given in the following table.
+and ff_hot (ff, 1.32 V, 100 C, bcs passives). The worst corner is named.
+The output_floor row was added after that run, and its figure comes from
+`signoff sim signoff/sapdet.toml offset --corner ff_hot --samples 30` on the
+same circuits. The results are given in the following table.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
@@ -53,24 +55,25 @@ results are given in the following table.
 | logic_bench | 0 failures | not built | RTL | (pending) |
 | logic_slack | >= 0 ns | not built | routed netlist | (pending) |
 | logic_violations | 0 | not built | routed netlist | (pending) |
+| output_floor (project) | >= 0.23 V, mean less 3 sigma at ff_hot | 0.139 V, 30 samples, missed | schematic mismatch | offset |
 | dark_residue (project) | within 63 uV, 3 sigma | -346 uV at tt, 30 samples, missed | schematic mismatch | darkdrift |
 | nep (stretch) | <= 150 pW/rtHz | 244 pW/rtHz at tt, missed, an estimate from .noise | schematic | noise |
 | supply_disturbance (stretch) | <= 1 mV | 2.47 mV at ff_hot, missed | schematic | disturb |
 
 The rf bench reads the output 190 to 200 ns after the envelope starts. The
-feedback string settles over about 2 us (doc/design_notes.rst, 2.7), so this
+feedback string settles over about 2 us (design notes, section 2.7), so this
 reading is early and understates the settled output (the output still moved
 by 12 to 20% of its change over the last 50 ns). The lowest vout at -25 dBm
 is 0.227 V at ff_hot, the detector sits at 0.25 to 0.40 V over the corners,
-and the dark detector-to-replica offset is 3.8 mV sigma at tt (offset bench, 30 samples), which the wafer-sort reading removes
-at 27 C.
+and the dark detector-to-replica offset is 3.8 mV sigma at tt (offset
+bench, 30 samples), which the wafer-sort reading removes at 27 C.
 
 ## 3. Tools and set-up
 
 The project needs the machine's `signoff` command, which is its sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends
-in `SIGNOFF FAIL`, because the rows listed in `signoff/pending` are not met or
-not built yet. It also needs ngspice 45 with the kit's OSDI models, Yosys with
+in `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met or
+not built yet, so nothing is signed off. It also needs ngspice 45 with the kit's OSDI models, Yosys with
 `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.11
 with pytest (`requirements.txt`).
 
