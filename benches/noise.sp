@@ -7,15 +7,12 @@ sapdet noise bench
 
 .param vdd=1.2 tm0v=1 tm1v=0 tinv=0.35
 .param frf=41g prf=3.1623u ton=4n tramp=2n
-.param vpk={sqrt(8*50*prf)}
 
 .include ../cells/sapdet_core.sp
 .include ../cells/sapdet_lines.sp
 .include probed.inc
 .include pins.inc
-
-brf    rfs   0     v = {vpk}*sin(6.283185307*{frf}*time)*min(1, max(0, (time-{ton})/{tramp}))
-rrf    rfs   rfin  50
+.include rf_drive.inc
 xdut   rfin det vout vref tin iref tm0 tm1 vdd 0   sapdet_probed
 
 * small-signal current at the detector for the readout gain

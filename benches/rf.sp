@@ -5,15 +5,10 @@ sapdet rf bench
 
 .param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
 .param frf=41g prf=3.1623u ton=4n tramp=2n tstop=200n
-* open-circuit peak of a 50 ohm source that makes prf available
-.param vpk={sqrt(8*50*prf)}
 
 .include ../cells/sapdet.sp
 .include pins.inc
-
-* 50 ohm source, envelope ramped to avoid a step at the input
-brf    rfs   0     v = {vpk}*sin(6.283185307*{frf}*time)*min(1, max(0, (time-{ton})/{tramp}))
-rrf    rfs   rfin  50
+.include rf_drive.inc
 
 xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
 

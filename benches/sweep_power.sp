@@ -7,13 +7,10 @@ sapdet responsivity against power
 
 .param vdd=1.2 tm0v=1 tm1v=0 tinv=0.35
 .param frf=41g prf=1u ton=4n tramp=2n
-.param vpk={sqrt(8*50*prf)}
 
 .include ../cells/sapdet.sp
 .include pins.inc
-
-brf    rfs   0     v = {vpk}*sin(6.283185307*{frf}*time)*min(1, max(0, (time-{ton})/{tramp}))
-rrf    rfs   rfin  50
+.include rf_drive.inc
 
 xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
 

@@ -5,10 +5,11 @@ sapdet design notes
 These notes record where the channel departs from its plan, and every design
 failure met while the first cut was built, each with its cause and fix. All
 figures are schematic simulations in ngspice on the kit's models. A figure
-named after a bench comes from ``signoff sim signoff/sapdet.toml BENCH
---corner CORNER``. Figures marked *fixture* come from detector-side and
-amplifier-side decks that were run while the blocks were sized and are not
-kept in the repository.
+that names a sign-off run comes from ``signoff run signoff/sapdet.toml`` in
+``.ci/run`` on a fresh clone of that commit. Figures marked *fixture* come
+from detector-side and amplifier-side decks that were run while the blocks
+were sized, and figures marked *scratch copy* from a copy of the project with
+one change or extra measures. Neither is kept in the repository.
 
 1. Departures from the plan
 ===========================
@@ -24,8 +25,9 @@ the reason.
 |                         |                | ng=16, 70 uA)    | the node. 15 fF now sets the L-section's    |
 |                         |                |                  | shunt capacitance (fixture, tt).            |
 +-------------------------+----------------+------------------+---------------------------------------------+
-| detector tap k          | 0.35 to 0.5    | 0.53 (13.5 fF)   | Trades responsivity (840 V/W at tt) against |
-|                         |                |                  | drift, which worsens as k rises.            |
+| detector tap k          | 0.35 to 0.5    | 0.53 (13.5 fF)   | Trades responsivity (837 V/W at tt, run of  |
+|                         |                |                  | 4714c95) against drift, which worsens as k  |
+|                         |                |                  | rises (fixture).                            |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | detector size           | area for 3 mV  | w=1.6u l=0.5u    | Longer or larger detectors lose             |
 |                         | dark offset    |                  | rectification in the non-quasi-static       |
@@ -36,7 +38,8 @@ the reason.
 +-------------------------+----------------+------------------+---------------------------------------------+
 | R1                      | near 350 kohm  | 540 kohm         | rhigh falls at bcs and when hot, and R1     |
 |                         |                | (2 rhigh units)  | came to 221 kohm at ff_hot, where R_REP/R1  |
-|                         |                |                  | was 0.77%. Now 370 kohm there.              |
+|                         |                |                  | was 0.77% (fixture). Now 370 kohm there     |
+|                         |                |                  | (rhigh alone at ff, 100 C, scratch deck).   |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | bypass across R1 : R2   | 9 : 1          | 7 : 1            | The input pair and the string's substrate   |
 |                         |                |                  | add about 1 pF at fb. With 9 : 1 the        |
@@ -74,7 +77,7 @@ tt).
 A 5u/4u detector gave 518 V/W and -14.6% drift, 2u/1u gave -12.7%, and
 1.6u/0.5u gives -11% on the fixture. The short detector was kept. Its area of
 0.8 um2 makes the dark detector-to-replica offset 3.8 mV sigma (offset bench,
-30 samples at tt), against the plan's 3 mV 3 sigma. The wafer-sort reading
+30 samples at tt, sign-off run of 4714c95), against the plan's 3 mV 3 sigma. The wafer-sort reading
 removes it at 27 C, but section 2.10 shows what remains over temperature.
 
 2.4 Op-amp systematic offset
@@ -101,11 +104,13 @@ capacitance spread along R2 (18 units of rhigh w=1u l=180u) lifts 1/beta to
 11.2 near 200 kHz, and no end-to-end bypass can cancel a distributed load.
 The units are now w=0.5u l=90u, a quarter of the area for the same
 resistance. 1/beta is then 10.0 at DC, 9.9 at 300 kHz, 9.5 at 2 MHz and 8.9
-above 100 MHz (tt). A 7.5 : 1 bypass gives a 4% bump at 300 kHz instead.
+above 100 MHz, and a 7.5 : 1 bypass gives a 4% bump at 300 kHz instead (tt,
+loop-bench variant that prints 1/beta, scratch copy).
 
 2.6 Closed-loop gain below 10
 -----------------------------
-The loop gain is about 40 dB (loop bench, 43.2 dB at tt), because the kit's
+The loop gain is about 40 dB (loop bench, 43.2 dB at tt and 37.8 dB at
+ff_hot, sign-off run of 4714c95), because the kit's
 NMOS reach only 30 to 40 of gm/gds at these currents. The closed-loop gain is
 9.93 at tt and 9.87 at ff_hot (gain bench, sign-off run of 4714c95). Test mode reads through the same loop,
 so the test gain row does not see it, and the output row has margin. A
@@ -143,7 +148,11 @@ A differential vector ``v(a,b)`` is not available to ``.meas`` in this
 ngspice, so the rf and disturb benches measure ``par('v(a)-v(b)')``. Vectors
 made with ``let`` after an analysis belong to that analysis's plot and vanish
 with the next one, so the gain and noise benches keep their readings in the
-constant plot.
+constant plot. A ``save`` of a few nodes left .noise with no data, so the
+noise bench saves everything. .noise also needs an input source with an AC
+value, and takes the detector's injection source. In ``echo``, a variable
+followed by letters (``$below\dbm``) is read as another name, so the power
+sweep names its figures with the variable at the end.
 
 2.9 Reference current drift over temperature
 --------------------------------------------
@@ -207,3 +216,9 @@ the dark output at ff_hot, mean less 3 sigma, to 0.23 V (0.15 V saturation,
 50 mV margin, 30 mV fall at -25 dBm). It reads 0.139 V, is missed, and is
 listed in signoff/pending.
 
+2.14 Netlist writer read a truncated file as positional ports
+-------------------------------------------------------------
+A mapped netlist cut off inside an instance was reported as a cell with
+positional connections, because the parser did not check for the end of the
+file inside an instance. It now stops with the file and line, and a test case
+(tests/cases/mode_netlist/truncated.v) holds it.

@@ -26,9 +26,10 @@ run that covers it. Figures are schematic simulations; each names its bench
      - The node equation carries F(x), and the model must solve it.
      - The model and its bench are not built yet (listed as pending). The
        responsivity against power at tt was recorded with
-       ``make sweep-power`` (detector read in offset mode at 20 to 25 ns):
-       751, 784, 802, 831 and 929 V/W at -40, -35, -30, -25 and -20 dBm. The
-       rise with power is the PTC diode's compression.
+       ``make sweep-power`` on the circuits of 4714c95 (schematic, detector
+       read in offset mode at 20 to 25 ns): 748, 786, 803, 834 and 931 V/W
+       at -40, -35, -30, -25 and -20 dBm. The rise with power is the PTC
+       diode's compression.
    * - DR-2
      - Gain mode cannot see the replica's movement under the feedback current
        (R_REP/R1 of 3.7% gave 3.6% error).

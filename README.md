@@ -64,7 +64,8 @@ The rf bench reads the output 190 to 200 ns after the envelope starts. The
 feedback string settles over about 2 us (design notes, section 2.7), so this
 reading is early and understates the settled output (the output still moved
 by 12 to 20% of its change over the last 50 ns). The lowest vout at -25 dBm
-is 0.227 V at ff_hot, the detector sits at 0.25 to 0.40 V over the corners,
+is 0.227 V at ff_hot, the detector sits at 0.25 to 0.40 V over the corners
+(schematic, detector fixture run while sizing, not kept),
 and the dark detector-to-replica offset is 3.8 mV sigma at tt (offset
 bench, 30 samples), which the wafer-sort reading removes at 27 C.
 
