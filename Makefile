@@ -11,6 +11,8 @@ all: mode layout
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/curves.mk
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -37,7 +39,7 @@ clean:
 RECORDS   := records/sapdet_records.toml
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: sweep-power crossings drift-seeds layout-picture
+.PHONY: sweep-power crossings drift-seeds layout-picture model-records
 
 sweep-power: all
 	signoff sim $(CONFIG) sweep_power --corner tt
@@ -53,3 +55,14 @@ drift-seeds: all
 
 layout-picture: layout
 	$(KLAYOUT) -zz -r tools/plot_layout.py -rd out=doc/layout.png
+
+# model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm, then
+# the model's curves and error budget. The budget's spreads are those of the
+# sign-off run's darkdrift and gain rows, written in the design notes 3.3.
+MODEL_RECORDS := build/records
+model-records: all
+	signoff sim -j 3 --out $(MODEL_RECORDS)/model $(RECORDS) model --corner tt,typical_cold,typical_hot
+	signoff sim --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt
+	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
+	  --points $(MODEL_RECORDS)/points/spec/power_points/tt --out $(MODEL_RECORDS) \
+	  --residue-uv 110 --gain-pct 0.25 --ripple-mv 10

@@ -21,6 +21,14 @@ let reflection = db(v(rfin) - 1)
 let worst = vecmax(reflection)
 meas ac s11_mid_db find reflection at=41.5g
 echo s11_db = $&worst
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata s11_band.dat reflection
+ac lin 105 35g 48g
+let reflection = db(v(rfin) - 1)
+wrdata s11_wide.dat reflection
 .endc
 
 .end

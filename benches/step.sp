@@ -55,6 +55,11 @@ echo start_error_pct = $&start_error
 echo error_200n_pct = $&error_200n
 echo error_500n_pct = $&error_500n
 echo error_pct = $&error_1u
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step_readout.dat readout
 .endc
 
 .end

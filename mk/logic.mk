@@ -28,3 +28,16 @@ $(MODE_SPICE): $(MODE_MAPPED) $(MODE_WRITER)
 
 mode-test:
 	$(PYTHON) -m pytest -q tests/test_write_mode_netlist.py
+
+# -----------------------------------------------------------------------------
+# Logic bench
+# -----------------------------------------------------------------------------
+
+LOGIC_BENCH  := tb/sapdet_mode_tb.sv
+LOGIC_RUNNER := tb/run_logic.py
+
+.PHONY: logic-bench
+
+# RTL and mapped gates, both counted
+logic-bench: $(MODE_MAPPED) $(LOGIC_BENCH) $(LOGIC_RUNNER)
+	$(PYTHON) $(LOGIC_RUNNER)

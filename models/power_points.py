@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# power_points.py                      detector shift against input power
+# ==============================================================================
+# Run by signoff sim on the records configuration as the command bench
+# "power_points", with the same decks as the model bench's transients.
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model_bench import ROOT, simulate, transient_deck
+from sapdet_model import dbm_to_watt
+
+POWERS_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0)
+
+
+def label(power_dbm):
+    return f"m{abs(power_dbm):g}" if power_dbm < 0 else f"p{power_dbm:g}"
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power_points"))
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {p: pool.submit(simulate, folder, f"transient_{label(p)}", transient_deck(p),
+                               ["tran_shift", "tran_creep"]) for p in POWERS_DBM}
+        for power, run in runs.items():
+            figures = run.result()
+            print(f"responsivity_{label(power)}_vpw = "
+                  f"{figures['tran_shift'] / float(dbm_to_watt(power)):.6g}")
+            print(f"creep_{label(power)}_pct = "
+                  f"{100 * figures['tran_creep'] / figures['tran_shift']:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# records.py                           model records over power and temperature
+# ==============================================================================
+# Reads the model bench's runs and the power points that make model-records
+# leaves under build/records, and writes the curves and the error budget.
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from model_bench import POWERS_DBM, channel_from, network_names
+from power_points import POWERS_DBM as POINTS_DBM, label
+from readings import read_figures, read_wrdata
+from sapdet_model import dbm_to_watt
+
+TEMPS_C     = (0.0, 25.0, 50.0, 75.0, 100.0)
+SWEEP_DBM   = np.arange(-45.0, -9.0, 1.0)
+CALIBRATION = (-25.0, 27.0)
+SAMPLES     = 10000
+SEED        = 20261223
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def load_model_run(folder):
+    """The figures of one model bench run, read back from its logs."""
+    folder = Path(folder)
+    figures = {
+        "network": read_figures((folder / "network.log").read_text(), network_names()),
+        "bias":    read_figures((folder / "bias.log").read_text(),
+                                ["bias_det", "bias_rep", "bias_ptc"]),
+        "devices": read_figures((folder / "devices.log").read_text(),
+                                ["rep_v0", "rep_v1", "foot_v0", "foot_v1"]),
+        "readout": read_figures((folder / "readout.log").read_text(),
+                                ["string_feedback", "string_current", "open_loop"]),
+    }
+    for name in ("detector_curve", "ptc_curve"):
+        figures[name] = read_wrdata(folder / f"{name}.txt")
+    for power in POWERS_DBM:
+        figures[f"tran{power:g}"] = read_figures(
+            (folder / f"transient{abs(power):g}.log").read_text(), ["tran_shift", "tran_creep"])
+    return figures
+
+
+def load_points(folder):
+    """Transistor responsivity at each power from the power points' log."""
+    text = (Path(folder) / "command.log").read_text()
+    names = [f"responsivity_{label(p)}_vpw" for p in POINTS_DBM]
+    figures = read_figures(text, names)
+    return {p: figures[f"responsivity_{label(p)}_vpw"] for p in POINTS_DBM}
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def power_record(channel, points):
+    rows = []
+    for power in SWEEP_DBM:
+        watts = float(dbm_to_watt(power))
+        try:
+            model = channel.responsivity(watts)
+            error = 100 * channel.estimate_error(watts, calibration=(float(dbm_to_watt(CALIBRATION[0])),
+                                                                     CALIBRATION[1]))
+        except ValueError as problem:
+            print(f"records: {power:g} dBm: model failed: {problem}", file=sys.stderr)
+            model, error = float("nan"), float("nan")
+        rows.append((power, model, points.get(power, ""), error))
+    return rows
+
+
+def temperature_record(channel, transistors):
+    watts = float(dbm_to_watt(-25.0))
+    rows = []
+    for temp in sorted(set(TEMPS_C) | set(transistors)):
+        model = channel.responsivity(watts, temp)
+        error = 100 * channel.estimate_error(watts, temp, calibration=(watts, CALIBRATION[1]))
+        rows.append((temp, model, transistors.get(temp, ""), error))
+    return rows
+
+
+def budget(channel, sigmas, rng):
+    """Monte Carlo of the power estimate's error at -25 dBm over 0 to 100 C.
+
+    Each die draws its dark residue (input-referred, after the 27 C reading)
+    and its readout gain error. Supply ripple enters at its stated amplitude
+    with a random phase.
+    """
+    watts = float(dbm_to_watt(-25.0))
+    calibration = (watts, CALIBRATION[1])
+    residue = rng.normal(0.0, sigmas["residue_v"], SAMPLES)
+    gain = rng.normal(0.0, sigmas["gain"], SAMPLES)
+    ripple = sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES))
+    rows = []
+    for temp in TEMPS_C:
+        drift = channel.estimate_error(watts, temp, calibration=calibration)
+        errors = channel.estimate_error(watts, temp, calibration=calibration,
+                                        offset_v=residue, gain_error=gain, ripple_v=ripple)
+        rows.append((temp, 100 * drift, 100 * errors.mean(), 100 * errors.std(),
+                     100 * np.percentile(np.abs(errors), 99.73)))
+    return rows
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{v:.6g}" if isinstance(v, float) else v for v in row])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model", required=True, help="model bench runs, one folder a corner")
+    parser.add_argument("--points", required=True, help="run folder of the power points at tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--residue-uv", type=float, required=True, help="dark residue, 1 sigma")
+    parser.add_argument("--gain-pct", type=float, required=True, help="readout gain error, 1 sigma")
+    parser.add_argument("--ripple-mv", type=float, required=True, help="supply ripple amplitude")
+    arguments = parser.parse_args(argv)
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    runs = {"tt": 27.0, "typical_cold": 0.0, "typical_hot": 100.0}
+    channels = {name: channel_from(load_model_run(Path(arguments.model) / name), temp)
+                for name, temp in runs.items()}
+    typical = channels["tt"]
+    transistors = {temp: load_model_run(Path(arguments.model) / name)["tran-25"]["tran_shift"]
+                   / float(dbm_to_watt(-25.0)) for name, temp in runs.items()}
+
+    power_rows = power_record(typical, load_points(arguments.points))
+    write_csv(out / "responsivity_power.csv",
+              ["power_dbm", "model_vpw", "transistor_vpw", "error_pct"], power_rows)
+    temperature_rows = temperature_record(typical, transistors)
+    write_csv(out / "responsivity_temperature.csv",
+              ["temp_c", "model_vpw", "transistor_vpw", "error_pct"], temperature_rows)
+
+    sigmas = {"residue_v": 1e-6 * arguments.residue_uv, "gain": 1e-2 * arguments.gain_pct,
+              "ripple_v": 1e-3 * arguments.ripple_mv}
+    budget_rows = budget(typical, sigmas, np.random.default_rng(SEED))
+    write_csv(out / "error_budget.csv",
+              ["temp_c", "drift_pct", "mean_pct", "sigma_pct", "bound_9973_pct"], budget_rows)
+
+    for name, rows in (("power", power_rows), ("temperature", temperature_rows),
+                       ("budget", budget_rows)):
+        print(f"# {name}")
+        for row in rows:
+            print("  ".join(f"{v:9.4g}" if isinstance(v, float) else f"{v!s:>9}" for v in row))
+
+
+if __name__ == "__main__":
+    main()

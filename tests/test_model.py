@@ -1,0 +1,272 @@
+# ==============================================================================
+# test_model.py                        tests of the channel model and its readers
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import i0, i1
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "models"))
+
+from readings import (agreement_pct, diode_from_curve, interpolate_output, phasor,  # noqa: E402
+                      read_figures, read_wrdata)
+from sapdet_model import (Channel, Diode, Network, Readout, dbm_to_watt,  # noqa: E402
+                          diode_swings, source_amplitude)
+
+SLOPE = 0.034
+CURRENT = 6e-6
+
+
+def exponential(slope=SLOPE, current=CURRENT, temp_c=27.0):
+    offsets = np.linspace(-0.25, 0.4, 131)
+    return Diode(current=current, offsets=tuple(offsets), log_current=tuple(offsets / slope),
+                 temp_c=temp_c)
+
+
+def square_law(overdrive, current=CURRENT):
+    offsets = np.linspace(-0.9 * overdrive, 0.4, 261)
+    return Diode(current=current, offsets=tuple(offsets),
+                 log_current=tuple(2 * np.log1p(offsets / overdrive)), temp_c=27.0)
+
+
+# ------------------------------------------------------------------------------
+# Diode under a held current
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude", [0.005, 0.034, 0.08])
+def test_exponential_diode_falls_by_log_i0(amplitude):
+    diode = exponential()
+    x = amplitude / SLOPE
+    assert diode.shift(amplitude, 27.0) == pytest.approx(SLOPE * np.log(i0(x)), rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitude", [0.005, 0.034, 0.08])
+def test_exponential_diode_compresses_by_f(amplitude):
+    diode = exponential()
+    x = amplitude / SLOPE
+    expected = CURRENT / SLOPE * 2 * i1(x) / (x * i0(x))
+    assert diode.fundamental(amplitude, 27.0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_small_signal_conductance_is_current_over_slope():
+    assert exponential().conductance(27.0) == pytest.approx(CURRENT / SLOPE, rel=1e-4)
+
+
+def test_square_law_diode_falls_as_its_own_law():
+    overdrive, amplitude = 0.1, 0.06
+    expected = overdrive - np.sqrt(overdrive**2 - amplitude**2 / 2)
+    assert square_law(overdrive).shift(amplitude, 27.0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_voltages_scale_with_absolute_temperature():
+    diode = exponential()
+    hot = 2 * (27.0 + 273.15) - 273.15
+    assert diode.conductance(hot) == pytest.approx(diode.conductance(27.0) / 2, rel=1e-6)
+    assert diode.shift(0.068, hot) == pytest.approx(2 * diode.shift(0.034, 27.0), rel=1e-6)
+
+
+def test_swing_off_the_top_of_the_curve_fails():
+    with pytest.raises(ValueError):
+        exponential().shift(0.5, 27.0)
+
+
+def test_falling_curve_is_refused():
+    with pytest.raises(ValueError):
+        Diode(current=1e-6, offsets=(0, 1, 2, 3, 4), log_current=(4, 3, 2, 1, 0), temp_c=27.0)
+
+
+# ------------------------------------------------------------------------------
+# Node equation and readout
+# ------------------------------------------------------------------------------
+
+def one_node(resistance, swing=1.0):
+    """Both diodes on one node of this source resistance, the detector
+    carrying a negligible share."""
+    network = Network(swing=np.array([swing, swing], dtype=complex),
+                      impedance=np.full((2, 2), resistance, dtype=complex))
+    return network, (exponential(current=70e-6), exponential(current=1e-12))
+
+
+def test_linear_network_passes_the_source_at_small_signal():
+    network, diodes = one_node(100.0, swing=0.5)
+    power = 1e-12
+    swings = diode_swings(network, diodes, power, 27.0)
+    assert abs(swings[0]) == pytest.approx(0.5 * source_amplitude(power), rel=1e-6)
+
+
+def test_node_rises_as_the_ptc_diode_compresses():
+    network, diodes = one_node(100.0)
+    power = float(dbm_to_watt(-25.0))
+    swing = abs(diode_swings(network, diodes, power, 27.0)[0])
+    ptc = diodes[0]
+    moved = ptc.fundamental(swing, 27.0) - ptc.conductance(27.0)
+    assert moved < 0
+    assert swing == pytest.approx(source_amplitude(power) / (1 + 100.0 * moved), rel=1e-6)
+    assert swing > source_amplitude(power)
+
+
+def test_source_amplitude_of_available_power():
+    assert source_amplitude(1e-3) == pytest.approx(np.sqrt(0.4), rel=1e-9)
+    assert dbm_to_watt(-25.0) == pytest.approx(3.1623e-6, rel=1e-4)
+
+
+def test_readout_gain_with_finite_loop_gain():
+    ideal = Readout(open_loop=1e12, feedback=0.1, r_string=3e6, r_replica=0, r_foot=0)
+    assert ideal.gain() == pytest.approx(10.0, rel=1e-9)
+    finite = Readout(open_loop=1000, feedback=0.1, r_string=3e6, r_replica=0, r_foot=0)
+    assert finite.gain() == pytest.approx(1000 / 101, rel=1e-9)
+    loaded = Readout(open_loop=1e12, feedback=0.1, r_string=3e6, r_replica=3000, r_foot=0)
+    assert loaded.gain() == pytest.approx(1 / (0.1 + 0.001), rel=1e-6)
+
+
+def channel():
+    network, diodes = one_node(100.0)
+    readout = Readout(open_loop=2000, feedback=0.1, r_string=3e6, r_replica=1300, r_foot=2000)
+    return Channel(network=network, ptc=diodes[0], detector=exponential(), readout=readout,
+                   supply_gain=0.002)
+
+
+def test_output_falls_with_power_by_the_gain():
+    model = channel()
+    power = float(dbm_to_watt(-25.0))
+    assert model.output(power) < 0
+    assert model.output(power) == pytest.approx(
+        -model.readout.gain() * model.responsivity(power) * power, rel=1e-9)
+
+
+def test_estimate_error_is_zero_at_calibration_and_signed_off_it():
+    model = channel()
+    power = float(dbm_to_watt(-25.0))
+    assert model.estimate_error(power) == pytest.approx(0.0, abs=1e-9)
+    assert model.estimate_error(power, gain_error=0.02) == pytest.approx(0.02, rel=1e-6)
+    low = model.estimate_error(power, offset_v=+1e-4)
+    high = model.estimate_error(power, offset_v=-1e-4)
+    assert low < 0 < high
+    assert model.estimate_error(power, temp_c=100.0) < 0 < model.estimate_error(power, temp_c=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Readers and fits
+# ------------------------------------------------------------------------------
+
+def test_figures_are_read_by_name():
+    text = (CASES / "known_run.log").read_text()
+    figures = read_figures(text, ["open_loop", "source_det_re", "source_det_im"])
+    assert figures["open_loop"] == pytest.approx(1964.45)
+    assert phasor(figures, "source_det") == pytest.approx(complex(0.330521, -0.796311))
+
+
+@pytest.mark.parametrize("case", ["missing_run.log", "garbled_run.log", "twice_run.log"])
+def test_a_bad_run_fails(case):
+    with pytest.raises(ValueError):
+        read_figures((CASES / case).read_text(), ["open_loop", "source_det_re", "source_det_im"])
+
+
+def test_wrdata_columns_are_read():
+    sweep, value = read_wrdata(CASES / "known_curve.txt")
+    assert sweep[0] == pytest.approx(0.1) and value[-1] == pytest.approx(8e-6)
+    assert len(sweep) == 6
+
+
+@pytest.mark.parametrize("case", ["garbled_curve.txt", "short_curve.txt", "absent_curve.txt"])
+def test_a_bad_curve_fails(case):
+    with pytest.raises((ValueError, OSError)):
+        read_wrdata(CASES / case)
+
+
+def test_diode_from_curve_centres_on_the_held_current():
+    voltages = np.linspace(0.2, 0.5, 61)
+    currents = 1e-6 * np.exp((voltages - 0.35) / SLOPE)
+    diode = diode_from_curve(voltages, currents, 1e-6, 27.0)
+    assert diode.conductance(27.0) == pytest.approx(1e-6 / SLOPE, rel=1e-3)
+    assert diode.offsets[0] == pytest.approx(-0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("currents", [
+    np.array([1e-9, 1e-8, -1e-7, 1e-6, 1e-5]),
+    np.array([1e-5, 1e-6, 1e-7, 1e-8, 1e-9]),
+])
+def test_a_curve_that_is_not_a_diode_fails(currents):
+    with pytest.raises(ValueError):
+        diode_from_curve(np.linspace(0.2, 0.4, 5), currents, 1e-7, 27.0)
+
+
+def test_held_current_off_the_curve_fails():
+    voltages = np.linspace(0.2, 0.4, 5)
+    with pytest.raises(ValueError):
+        diode_from_curve(voltages, 1e-6 * np.exp(voltages / SLOPE), 1.0, 27.0)
+
+
+def test_output_is_interpolated_on_the_dc_map():
+    shifts = np.array([0.0, 0.003, 0.006, 0.009])
+    outputs = -9.9 * shifts - 20 * shifts**2
+    assert interpolate_output(shifts, outputs, 0.004) == pytest.approx(-9.9 * 0.004 - 20 * 0.004**2)
+    with pytest.raises(ValueError):
+        interpolate_output(shifts, outputs, 0.02)
+
+
+def test_agreement_is_signed_and_relative_to_the_transistors():
+    assert agreement_pct(-0.033, -0.030) == pytest.approx(10.0)
+    assert agreement_pct(-0.030, -0.033) == pytest.approx(-100 * 0.003 / 0.033)
+    with pytest.raises(ValueError):
+        agreement_pct(-0.03, 0.0)
+
+
+def test_slope_of_an_exponential_curve_is_its_n_vt():
+    assert exponential().slope(27.0) == pytest.approx(SLOPE, rel=1e-3)
+    assert square_law(0.1).slope(27.0) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_drift_is_the_largest_change_from_27_c():
+    model = channel()
+    power = float(dbm_to_watt(-25.0))
+    cold = model.responsivity(power, 0.0) / model.responsivity(power, 27.0) - 1
+    hot = model.responsivity(power, 100.0) / model.responsivity(power, 27.0) - 1
+    assert model.drift_pct(power) == pytest.approx(100 * max(abs(cold), abs(hot)))
+    assert model.drift_pct(power, temps_c=(100.0, 0.0)) == model.drift_pct(power)
+    assert model.drift_pct(power, temps_c=(27.0,)) == pytest.approx(0.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_power_points_are_read_by_power():
+    from records import load_points
+    points = load_points(CASES / "points")
+    assert points[-45.0] == pytest.approx(955.0)
+    assert points[-10.0] == pytest.approx(990.0)
+
+
+def test_power_points_missing_a_power_fail(tmp_path):
+    from records import load_points
+    text = (CASES / "points" / "command.log").read_text()
+    (tmp_path / "command.log").write_text(text.replace("responsivity_m20_vpw", "responsivity_m21_vpw"))
+    with pytest.raises(ValueError):
+        load_points(tmp_path)
+    with pytest.raises(OSError):
+        load_points(tmp_path / "absent")
+
+
+def test_rectification_scales_the_fall_and_not_the_conductance():
+    from dataclasses import replace
+    plain = exponential()
+    raised = replace(plain, rectification=1.08)
+    assert raised.shift(0.03, 27.0) == pytest.approx(1.08 * plain.shift(0.03, 27.0), rel=1e-9)
+    assert raised.fundamental(0.03, 27.0) == pytest.approx(plain.fundamental(0.03, 27.0), rel=1e-9)
+
+
+def test_rectification_ratio_of_a_block_run():
+    from readings import rectification_ratio
+    diode = exponential()
+    fall = 1.06 * SLOPE * np.log(i0(0.0076 / SLOPE))
+    assert rectification_ratio(diode, 0.0076, fall, 27.0) == pytest.approx(1.06, rel=1e-4)
+    with pytest.raises(ValueError):
+        rectification_ratio(diode, 0.0076, -fall, 27.0)
+    with pytest.raises(ValueError):
+        rectification_ratio(diode, 0.0076, 4 * fall, 27.0)
