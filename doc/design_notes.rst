@@ -341,6 +341,73 @@ reading held by tests/test_loop_reading.py) with every other block from its
 schematic. In the same reading the step bench was found to print its step
 in volts under the name step_change_mv, and now prints millivolts.
 
+2.24 Gear integration reads the detector's shift low
+----------------------------------------------------
+The model's first comparison ran the channel's 41 GHz transient with the
+project's gear integration at a 1.2 ps step, about 20 points a period. Gear
+damps the swing at that step, and the detector-to-replica shift read 2.0%
+low at -25 dBm and 2.6% low at -35 dBm against the same run at reltol 1e-5
+(scratch copies at tt: 3.245 against 3.310 mV, and 0.305 against
+0.313 mV). Halving the step recovers only part of it (0.310 mV). The
+trapezoidal rule at the same step and reltol 1e-4 reads 3.310 and 0.313 mV
+in less CPU time, so the model bench's transients use it. The rf, drift and
+block benches keep gear, which can only understate the responsivity rows
+and cancels in the drift ratio.
+
+2.25 Detector read against its foot creeps for 50 ns
+----------------------------------------------------
+The envelope's start draws charge through the detector into the common
+foot, which recovers on its 1.9 kohm and 1 pF (50 ns). Read against the
+foot, the detector's shift crept from 3.155 to 3.209 mV between 20 and
+60 ns through the body effect (scratch copy at tt, 60 ns run). The replica
+rides the same foot, and the shift read against vref stays within 0.5% of
+its 60 ns value from 20 ns on. The model bench reads det - vref, as the
+responsivity row does, and prints the share still moving over its last
+5 ns (creep_pct).
+
+2.26 Model short of the transistors at -25 dBm
+----------------------------------------------
+The plan's model carries the PTC diode's compression as F(x) and the
+detector's fall as n V_T ln I0(x). Both devices sit in moderate inversion,
+where I'/I'' of their own curves is 77 and 78 mV at tt against a
+weak-inversion n V_T near 35 mV. Three cuts of the model were compared with the channel's
+transient at tt (model bench, scratch copies):
+
+1. F(x) and ln I0 with n V_T set to I'/I'' from a fitted curve: 960 V/W at
+   -25 dBm and 951 V/W at -35 dBm, 8% below the transistors at -25 dBm. On
+   an exponential law the fall compresses with swing, where a square law
+   expands it.
+2. The fall and the fundamental conductance averaged over the cycle on each
+   device's own swept curve, which reduces to ln I0 and F(x) on an
+   exponential law (tests/test_model.py): 981 and 953 V/W, 6.3% and 3.8%
+   below the transistors.
+3. The detector block alone, driven at 41 GHz through its tap on its held
+   currents, falls 6 to 8% more than its DC curve predicts at the same swing
+   (1.062 at tt, 1.057 at ss_cold, 1.078 at ff_hot), the same at 7.5 and
+   26 mV of swing. The quasi-static curve cannot carry it, and the RF model's
+   non-quasi-static channel is the likely cause, which was not separated
+   further. The model takes this ratio from a 12 ns run of the detector block
+   at each corner. The model then comes within 0.6% of the transistors at
+   -25 dBm and 4.7% at -35 dBm at every corner (model bench, 2b75f00).
+
+The remaining gap at -35 dBm is the model's swing, 0.8% above the
+transistors' fundamental at det (Fourier of the transient, scratch copy at
+tt), and the harmonics, which the model leaves out.
+
+2.27 Stock power grid sets the decoder's die
+--------------------------------------------
+The flow stopped with PDN-0185 at 20% utilisation and at a 57 um core,
+because the stock grid's TopMetal straps need 53.6 um of core in each
+direction plus the ring's margin. The decoder is placed on a 94 um die with
+a 59 um core (flow/config.mk), 4% of which its six cells and eight port
+buffers use. A smaller die needs a grid script of the project's own.
+
+2.28 Icarus reads an unknown bit in a concatenation
+---------------------------------------------------
+Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of
+outputs that were all known, and the first logic bench counted false
+failures. The bench gathers the outputs into one vector first.
+
 3. Records outside the sign-off run
 ===================================
 

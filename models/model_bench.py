@@ -213,7 +213,7 @@ op
     return deck("sapdet model readout", body, channel=False)
 
 
-def transient_deck(power_dbm):
+def transient_deck(power_dbm, reltol=None):
     """The channel at 41 GHz in offset mode, where the detector node is free
     of the amplifier's input and settles within 20 ns. The shift is read
     against the replica, which rides the common foot with the detector while
@@ -229,7 +229,7 @@ xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
 set num_threads=1
 * Gear damps the 41 GHz swing at this step and reads the shift 2 to 3% low.
 * The trapezoidal rule comes within 0.2% of gear at reltol 1e-5, in less time.
-option method=trap
+option method=trap{f" reltol={reltol:g}" if reltol else ""}
 save v({PROBES['det']}) v(vref)
 tran 1p 30n 0 1.2p
 let shift = {shift}

@@ -18,6 +18,12 @@ from sapdet_model import dbm_to_watt
 POWERS_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0)
 
 
+def tolerance(power_dbm):
+    """reltol falls with the power below -25 dBm, so that its share of the
+    detector node's 0.46 V stays near 1.5% of the shift at every power."""
+    return 1e-4 * min(1.0, 10 ** ((power_dbm + 25.0) / 10.0))
+
+
 def label(power_dbm):
     return f"m{abs(power_dbm):g}" if power_dbm < 0 else f"p{power_dbm:g}"
 
@@ -26,7 +32,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power_points"))
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {p: pool.submit(simulate, folder, f"transient_{label(p)}", transient_deck(p),
+        runs = {p: pool.submit(simulate, folder, f"transient_{label(p)}", transient_deck(p, tolerance(p)),
                                ["tran_shift", "tran_creep"]) for p in POWERS_DBM}
         for power, run in runs.items():
             figures = run.result()

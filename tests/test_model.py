@@ -270,3 +270,11 @@ def test_rectification_ratio_of_a_block_run():
         rectification_ratio(diode, 0.0076, -fall, 27.0)
     with pytest.raises(ValueError):
         rectification_ratio(diode, 0.0076, 4 * fall, 27.0)
+
+
+def test_power_points_tighten_the_tolerance_with_the_shift():
+    from power_points import tolerance
+    assert tolerance(-25.0) == pytest.approx(1e-4)
+    assert tolerance(-35.0) == pytest.approx(1e-5)
+    assert tolerance(-10.0) == pytest.approx(1e-4)
+    assert tolerance(-45.0) < tolerance(-40.0)
