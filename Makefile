@@ -13,6 +13,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/flow.mk
 include mk/curves.mk
+include mk/tester.mk
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -12,8 +12,12 @@ pins select an offset mode and a gain mode so that a tester without a 41 GHz
 source can check the readout at wafer sort. The detector, PTC network, test
 mux and op-amp are drawn in KLayout from the kit's PCells and simulated from
 their extracted layouts. The bias bank, feedback string, lines and mode
-decoder are simulated from their schematics. The Python model, the mode
-decoder's flow and the datasheet come later.
+decoder are simulated from their schematics. A Python model in numpy and
+scipy takes its parameters from block simulations at each corner and
+predicts the power estimate's error over power and temperature. The mode
+decoder has a self-checking Icarus bench and is placed and routed by the
+kit's stock OpenROAD flow. The datasheet, with the tester procedure at wafer
+sort, is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -157,9 +161,12 @@ schematics of 4714c95). The bench's time-out is 45 minutes.
 | cells/ | one SPICE subcircuit per leaf block, the core and the top |
 | layout/ | the KLayout script that draws the four core blocks into build/gds |
 | rtl/ | mode decoder in SystemVerilog and its Yosys script |
-| tools/ | netlist writer for the mapped mode decoder, layout picture |
+| tb/ | self-checking Icarus bench of the mode decoder and its runner |
+| flow/ | the stock OpenROAD flow's configuration for the mode decoder, its runner and report readers |
+| models/ | the Python model, its bench, its records and its readers |
+| tools/ | netlist writer for the mapped mode decoder, layout picture, datasheet curves |
 | benches/ | ngspice benches of the sign-off rows, the blocks' own benches, the power sweep |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | records/ | configuration of the records outside the sign-off run |
-| tests/ | tests of the netlist writer and of the bench wiring copies, planted faults |
-| doc/ | design review, design notes, layout picture |
+| tests/ | tests of the writers, readers, model and bench wiring copies, planted faults |
+| doc/ | datasheet, design review, design notes, layout picture and curves |
