@@ -217,8 +217,10 @@ def transient_deck(power_dbm, reltol=None):
     """The channel at 41 GHz in offset mode, where the detector node is free
     of the amplifier's input and settles within 20 ns. The shift is read
     against the replica, which rides the common foot with the detector while
-    the foot's 50 ns bypass recovers from the envelope's start."""
-    power = float(dbm_to_watt(power_dbm))
+    the foot's 50 ns bypass recovers from the envelope's start. With
+    power_dbm None the source stays dark, and the run gives the baseline
+    that the dark channel drifts by over the same windows."""
+    power = 0.0 if power_dbm is None else float(dbm_to_watt(power_dbm))
     shift = f"v({PROBES['det']})-v(vref)"
     body = pins("offset") + f"""
 .param frf=41g prf={power} ton=2n tramp=2n
@@ -237,7 +239,8 @@ meas tran dark avg shift from=0.5n to=1.5n
 meas tran early avg shift from=20n to=25n
 meas tran late avg shift from=25n to=30n
 """ + echo("tran_shift", "dark-late") + echo("tran_creep", "early-late") + ".endc\n"
-    return deck(f"sapdet model transient {power_dbm:g} dBm", body)
+    name = "dark" if power_dbm is None else f"{power_dbm:g} dBm"
+    return deck(f"sapdet model transient {name}", body)
 
 
 # ------------------------------------------------------------------------------
@@ -283,13 +286,18 @@ def channel_from(figures, temp_c):
                    readout=amplifier, supply_gain=network["supply_gain"], temp_c=temp_c)
 
 
+def detector_fall(figures, power_dbm):
+    """The transient's detector-to-replica fall, less the dark run's drift."""
+    return figures[f"tran{power_dbm:g}"]["tran_shift"] - figures["dark"]["tran_shift"]
+
+
 def transistor_output(figures, power_dbm):
     """The transistors' output change: the channel's DC output at the
     detector shift that the 41 GHz transient settles to."""
     network = figures["network"]
     shifts = [network[f"map_shift{i}"] - network["map_shift0"] for i in range(len(INJECT))]
     outputs = [network[f"map_output{i}"] - network["map_output0"] for i in range(len(INJECT))]
-    shift = figures[f"tran{power_dbm:g}"]["tran_shift"]
+    shift = detector_fall(figures, power_dbm)
     return interpolate_output(np.negative(shifts), outputs, shift)
 
 
@@ -307,6 +315,7 @@ def simulate_all(folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         transients = {p: pool.submit(simulate, folder, f"transient{abs(p):g}", transient_deck(p),
                                      ["tran_shift", "tran_creep"]) for p in POWERS_DBM}
+        dark = pool.submit(simulate, folder, "dark", transient_deck(None), ["tran_shift", "tran_creep"])
         figures = {"network": simulate(folder, "network", network_deck(), network_names())}
         figures["bias"] = simulate(folder, "bias", bias_deck(figures["network"]),
                                    ["bias_det", "bias_rep", "bias_ptc"])
@@ -320,6 +329,7 @@ def simulate_all(folder):
                                             ["block_swing", "block_fall", "block_creep"])
         for power, future in transients.items():
             figures[f"tran{power:g}"] = future.result()
+        figures["dark"] = dark.result()
     return figures
 
 
@@ -351,7 +361,9 @@ def evaluate(figures, temp_c):
         "ptc_slope_mv":       1e3 * channel.ptc.slope(temp_c),
         "detector_slope_mv":  1e3 * channel.detector.slope(temp_c),
         "rectification":      channel.detector.rectification,
-        "creep_pct":          100 * figures["tran-25"]["tran_creep"] / figures["tran-25"]["tran_shift"],
+        "creep_pct":          100 * (figures["tran-25"]["tran_creep"] - figures["dark"]["tran_creep"])
+                              / detector_fall(figures, -25.0),
+        "dark_drift_uv":      1e6 * figures["dark"]["tran_shift"],
     }
 
 

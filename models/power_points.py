@@ -31,15 +31,19 @@ def label(power_dbm):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "power_points"))
     folder.mkdir(parents=True, exist_ok=True)
+    tolerances = sorted({tolerance(p) for p in POWERS_DBM})
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {p: pool.submit(simulate, folder, f"transient_{label(p)}", transient_deck(p, tolerance(p)),
                                ["tran_shift", "tran_creep"]) for p in POWERS_DBM}
+        darks = {t: pool.submit(simulate, folder, f"dark_{index}", transient_deck(None, t),
+                                ["tran_shift", "tran_creep"]) for index, t in enumerate(tolerances)}
         for power, run in runs.items():
             figures = run.result()
-            print(f"responsivity_{label(power)}_vpw = "
-                  f"{figures['tran_shift'] / float(dbm_to_watt(power)):.6g}")
+            dark = darks[tolerance(power)].result()
+            fall = figures["tran_shift"] - dark["tran_shift"]
+            print(f"responsivity_{label(power)}_vpw = {fall / float(dbm_to_watt(power)):.6g}")
             print(f"creep_{label(power)}_pct = "
-                  f"{100 * figures['tran_creep'] / figures['tran_shift']:.6g}")
+                  f"{100 * (figures['tran_creep'] - dark['tran_creep']) / fall:.6g}")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_bench import POWERS_DBM, channel_from, network_names
+from model_bench import POWERS_DBM, channel_from, detector_fall, network_names
 from power_points import POWERS_DBM as POINTS_DBM, label
 from readings import read_figures, read_wrdata
 from sapdet_model import dbm_to_watt
@@ -47,6 +47,7 @@ def load_model_run(folder):
     for power in POWERS_DBM:
         figures[f"tran{power:g}"] = read_figures(
             (folder / f"transient{abs(power):g}.log").read_text(), ["tran_shift", "tran_creep"])
+    figures["dark"] = read_figures((folder / "dark.log").read_text(), ["tran_shift", "tran_creep"])
     return figures
 
 
@@ -133,7 +134,7 @@ def main(argv=None):
     channels = {name: channel_from(load_model_run(Path(arguments.model) / name), temp)
                 for name, temp in runs.items()}
     typical = channels["tt"]
-    transistors = {temp: load_model_run(Path(arguments.model) / name)["tran-25"]["tran_shift"]
+    transistors = {temp: detector_fall(load_model_run(Path(arguments.model) / name), -25.0)
                    / float(dbm_to_watt(-25.0)) for name, temp in runs.items()}
 
     power_rows = power_record(typical, load_points(arguments.points))

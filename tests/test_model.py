@@ -278,3 +278,11 @@ def test_power_points_tighten_the_tolerance_with_the_shift():
     assert tolerance(-35.0) == pytest.approx(1e-5)
     assert tolerance(-10.0) == pytest.approx(1e-4)
     assert tolerance(-45.0) < tolerance(-40.0)
+
+
+def test_detector_fall_takes_off_the_dark_drift():
+    from model_bench import detector_fall
+    figures = {"tran-25": {"tran_shift": 3.3e-3}, "dark": {"tran_shift": -6e-6}}
+    assert detector_fall(figures, -25.0) == pytest.approx(3.306e-3)
+    with pytest.raises(KeyError):
+        detector_fall({"tran-25": {"tran_shift": 3.3e-3}}, -25.0)
