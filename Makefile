@@ -59,11 +59,11 @@ layout-picture: layout
 
 # model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm, then
 # the model's curves and error budget. The budget's spreads are those of the
-# sign-off run's darkdrift and gain rows, written in the design notes 3.3.
+# sign-off run's darkdrift and gain rows (design notes, model records).
 MODEL_RECORDS := build/records
 model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/model $(RECORDS) model --corner tt,typical_cold,typical_hot
 	signoff sim --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt
 	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
 	  --points $(MODEL_RECORDS)/points/spec/power_points/tt --out $(MODEL_RECORDS) \
-	  --residue-uv 110 --gain-pct 0.25 --ripple-mv 10
+	  --residue-mean-uv -60.7 --residue-uv 89.9 --gain-pct 0.24 --ripple-mv 10

@@ -310,23 +310,52 @@ def network_names():
     return names
 
 
+READINGS = {
+    "bias":          ["bias_det", "bias_rep", "bias_ptc"],
+    "devices":       ["rep_v0", "rep_v1", "foot_v0", "foot_v1"],
+    "readout":       ["string_feedback", "string_current", "open_loop"],
+    "rectification": ["block_swing", "block_fall", "block_creep"],
+    "dark":          ["tran_shift", "tran_creep"],
+}
+CURVES = ("detector_curve", "ptc_curve")
+
+
+def transient_name(power_dbm):
+    return f"transient{abs(power_dbm):g}"
+
+
+def load_figures(folder):
+    """The figures of a finished run of the bench, read back from its logs."""
+    folder = Path(folder)
+    figures = {"network": read_figures((folder / "network.log").read_text(), network_names())}
+    for name, names in READINGS.items():
+        figures[name] = read_figures((folder / f"{name}.log").read_text(), names)
+    for name in CURVES:
+        figures[name] = read_wrdata(folder / f"{name}.txt")
+    for power in POWERS_DBM:
+        figures[f"tran{power:g}"] = read_figures(
+            (folder / f"{transient_name(power)}.log").read_text(), READINGS["dark"])
+    return figures
+
+
 def simulate_all(folder):
-    """Every run of the bench, the two transients beside the short ones."""
+    """Every run of the bench, the transients beside the short ones."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transients = {p: pool.submit(simulate, folder, f"transient{abs(p):g}", transient_deck(p),
-                                     ["tran_shift", "tran_creep"]) for p in POWERS_DBM}
-        dark = pool.submit(simulate, folder, "dark", transient_deck(None), ["tran_shift", "tran_creep"])
+        transients = {p: pool.submit(simulate, folder, transient_name(p), transient_deck(p),
+                                     READINGS["dark"]) for p in POWERS_DBM}
+        dark = pool.submit(simulate, folder, "dark", transient_deck(None), READINGS["dark"])
         figures = {"network": simulate(folder, "network", network_deck(), network_names())}
-        figures["bias"] = simulate(folder, "bias", bias_deck(figures["network"]),
-                                   ["bias_det", "bias_rep", "bias_ptc"])
-        figures["devices"] = simulate(folder, "devices", device_deck(figures["network"], figures["bias"]),
-                                      ["rep_v0", "rep_v1", "foot_v0", "foot_v1"])
-        for name in ("detector_curve", "ptc_curve"):
+        figures["bias"] = simulate(folder, "bias", bias_deck(figures["network"]), READINGS["bias"])
+        figures["devices"] = simulate(folder, "devices",
+                                      device_deck(figures["network"], figures["bias"]),
+                                      READINGS["devices"])
+        for name in CURVES:
             figures[name] = read_wrdata(folder / f"{name}.txt")
         figures["readout"] = simulate(folder, "readout", readout_deck(figures["network"]),
-                                      ["string_feedback", "string_current", "open_loop"])
-        figures["rectification"] = simulate(folder, "rectification", rectification_deck(figures["bias"]),
-                                            ["block_swing", "block_fall", "block_creep"])
+                                      READINGS["readout"])
+        figures["rectification"] = simulate(folder, "rectification",
+                                            rectification_deck(figures["bias"]),
+                                            READINGS["rectification"])
         for power, future in transients.items():
             figures[f"tran{power:g}"] = future.result()
         figures["dark"] = dark.result()

@@ -14,9 +14,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_bench import POWERS_DBM, channel_from, detector_fall, network_names
+from model_bench import channel_from, detector_fall, load_figures
 from power_points import POWERS_DBM as POINTS_DBM, label
-from readings import read_figures, read_wrdata
+from readings import read_figures
 from sapdet_model import dbm_to_watt
 
 TEMPS_C     = (0.0, 25.0, 50.0, 75.0, 100.0)
@@ -29,27 +29,6 @@ SEED        = 20261223
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def load_model_run(folder):
-    """The figures of one model bench run, read back from its logs."""
-    folder = Path(folder)
-    figures = {
-        "network": read_figures((folder / "network.log").read_text(), network_names()),
-        "bias":    read_figures((folder / "bias.log").read_text(),
-                                ["bias_det", "bias_rep", "bias_ptc"]),
-        "devices": read_figures((folder / "devices.log").read_text(),
-                                ["rep_v0", "rep_v1", "foot_v0", "foot_v1"]),
-        "readout": read_figures((folder / "readout.log").read_text(),
-                                ["string_feedback", "string_current", "open_loop"]),
-    }
-    for name in ("detector_curve", "ptc_curve"):
-        figures[name] = read_wrdata(folder / f"{name}.txt")
-    for power in POWERS_DBM:
-        figures[f"tran{power:g}"] = read_figures(
-            (folder / f"transient{abs(power):g}.log").read_text(), ["tran_shift", "tran_creep"])
-    figures["dark"] = read_figures((folder / "dark.log").read_text(), ["tran_shift", "tran_creep"])
-    return figures
-
 
 def load_points(folder):
     """Transistor responsivity at each power from the power points' log."""
@@ -91,20 +70,23 @@ def temperature_record(channel, transistors):
 def budget(channel, sigmas, rng):
     """Monte Carlo of the power estimate's error at -25 dBm over 0 to 100 C.
 
-    Each die draws its dark residue (input-referred, after the 27 C reading)
-    and its readout gain error. Supply ripple enters at its stated amplitude
+    Each die draws its dark residue at 100 C (input-referred, after the
+    27 C reading) and its readout gain error. The residue grows in
+    proportion to the step from 27 C, as a current-ratio error's
+    n V_T ln(ratio) does. Supply ripple enters at its stated amplitude
     with a random phase.
     """
     watts = float(dbm_to_watt(-25.0))
     calibration = (watts, CALIBRATION[1])
-    residue = rng.normal(0.0, sigmas["residue_v"], SAMPLES)
+    residue = rng.normal(sigmas["residue_mean_v"], sigmas["residue_v"], SAMPLES)
     gain = rng.normal(0.0, sigmas["gain"], SAMPLES)
     ripple = sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES))
     rows = []
     for temp in TEMPS_C:
         drift = channel.estimate_error(watts, temp, calibration=calibration)
+        share = (temp - CALIBRATION[1]) / (100.0 - CALIBRATION[1])
         errors = channel.estimate_error(watts, temp, calibration=calibration,
-                                        offset_v=residue, gain_error=gain, ripple_v=ripple)
+                                        offset_v=share * residue, gain_error=gain, ripple_v=ripple)
         rows.append((temp, 100 * drift, 100 * errors.mean(), 100 * errors.std(),
                      100 * np.percentile(np.abs(errors), 99.73)))
     return rows
@@ -123,6 +105,7 @@ def main(argv=None):
     parser.add_argument("--model", required=True, help="model bench runs, one folder a corner")
     parser.add_argument("--points", required=True, help="run folder of the power points at tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--residue-mean-uv", type=float, required=True, help="dark residue, mean")
     parser.add_argument("--residue-uv", type=float, required=True, help="dark residue, 1 sigma")
     parser.add_argument("--gain-pct", type=float, required=True, help="readout gain error, 1 sigma")
     parser.add_argument("--ripple-mv", type=float, required=True, help="supply ripple amplitude")
@@ -131,20 +114,25 @@ def main(argv=None):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     runs = {"tt": 27.0, "typical_cold": 0.0, "typical_hot": 100.0}
-    channels = {name: channel_from(load_model_run(Path(arguments.model) / name), temp)
+    channels = {name: channel_from(load_figures(Path(arguments.model) / name), temp)
                 for name, temp in runs.items()}
     typical = channels["tt"]
-    transistors = {temp: detector_fall(load_model_run(Path(arguments.model) / name), -25.0)
+    transistors = {temp: detector_fall(load_figures(Path(arguments.model) / name), -25.0)
                    / float(dbm_to_watt(-25.0)) for name, temp in runs.items()}
 
     power_rows = power_record(typical, load_points(arguments.points))
-    write_csv(out / "responsivity_power.csv",
-              ["power_dbm", "model_vpw", "transistor_vpw", "error_pct"], power_rows)
+    write_csv(out / "responsivity_power.csv", ["power_dbm", "model_vpw", "transistor_vpw"],
+              [row[:3] for row in power_rows])
+    write_csv(out / "error_power.csv", ["power_dbm", "error_pct"],
+              [(row[0], row[3]) for row in power_rows])
     temperature_rows = temperature_record(typical, transistors)
-    write_csv(out / "responsivity_temperature.csv",
-              ["temp_c", "model_vpw", "transistor_vpw", "error_pct"], temperature_rows)
+    write_csv(out / "responsivity_temperature.csv", ["temp_c", "model_vpw", "transistor_vpw"],
+              [row[:3] for row in temperature_rows])
+    write_csv(out / "error_temperature.csv", ["temp_c", "error_pct"],
+              [(row[0], row[3]) for row in temperature_rows])
 
-    sigmas = {"residue_v": 1e-6 * arguments.residue_uv, "gain": 1e-2 * arguments.gain_pct,
+    sigmas = {"residue_mean_v": 1e-6 * arguments.residue_mean_uv,
+              "residue_v": 1e-6 * arguments.residue_uv, "gain": 1e-2 * arguments.gain_pct,
               "ripple_v": 1e-3 * arguments.ripple_mv}
     budget_rows = budget(typical, sigmas, np.random.default_rng(SEED))
     write_csv(out / "error_budget.csv",

@@ -286,3 +286,15 @@ def test_detector_fall_takes_off_the_dark_drift():
     assert detector_fall(figures, -25.0) == pytest.approx(3.306e-3)
     with pytest.raises(KeyError):
         detector_fall({"tran-25": {"tran_shift": 3.3e-3}}, -25.0)
+
+
+def test_budget_without_spread_is_the_drift_and_grows_with_it():
+    from records import budget
+    model = channel()
+    quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    for temp, drift, mean, sigma, bound in budget(model, quiet, np.random.default_rng(1)):
+        assert mean == pytest.approx(drift, abs=1e-9) and sigma == pytest.approx(0.0, abs=1e-9)
+    noisy = dict(quiet, residue_v=1e-4)
+    rows = {row[0]: row for row in budget(model, noisy, np.random.default_rng(1))}
+    assert rows[100.0][3] > rows[75.0][3] > rows[50.0][3]
+    assert rows[0.0][3] > rows[25.0][3]
