@@ -64,6 +64,21 @@ the reason.
 +-------------------------+----------------+------------------+---------------------------------------------+
 | drift budget at 100 C   | within 8%      | about -12%       | See 2.2 and the README, section 2.          |
 +-------------------------+----------------+------------------+---------------------------------------------+
+| model's diode laws      | F(x) and       | each device's    | Both diodes sit in moderate inversion, and  |
+|                         | n V_T ln I0(x) | swept curve over | the exponential forms were 8% short at      |
+|                         |                | one RF cycle,    | -25 dBm (2.26). On an exponential curve the |
+|                         |                | and a 41 GHz     | cycle average gives F(x) and ln I0.         |
+|                         |                | rectification    |                                             |
+|                         |                | ratio            |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
+| model comparison        | detector-side  | offset-mode      | The output settles in about 1 us. The       |
+|                         | transient      | transient, then  | channel's own DC map turns the settled      |
+|                         |                | the channel's DC | detector shift into the output, as the      |
+|                         |                | map to the output| design review asked (DR-8).                 |
++-------------------------+----------------+------------------+---------------------------------------------+
+| model module            | model/sapdet.py| models/          | The bench, readers and records sit beside   |
+|                         |                | sapdet_model.py  | the equations in one folder.                |
++-------------------------+----------------+------------------+---------------------------------------------+
 
 2. Design failures, causes and fixes
 ====================================
@@ -365,6 +380,13 @@ its 60 ns value from 20 ns on. The model bench reads det - vref, as the
 responsivity row does, and prints the share still moving over its last
 5 ns (creep_pct).
 
+The same windows on a dark run read a fall of -5.8 uV at tt (the dark
+channel drifts up by that much in 30 ns), which is 2% of the shift at
+-35 dBm and about 20% at -45 dBm. It was found because the power points of
+the records fell by a constant 6 uV below the model at low power. The model
+bench and the power points now subtract a dark run of the same deck, and the
+bench prints it (dark_drift_uv).
+
 2.26 Model short of the transistors at -25 dBm
 ----------------------------------------------
 The plan's model carries the PTC diode's compression as F(x) and the
@@ -387,12 +409,15 @@ transient at tt (model bench, scratch copies):
    26 mV of swing. The quasi-static curve cannot carry it, and the RF model's
    non-quasi-static channel is the likely cause, which was not separated
    further. The model takes this ratio from a 12 ns run of the detector block
-   at each corner. The model then comes within 0.6% of the transistors at
-   -25 dBm and 4.7% at -35 dBm at every corner (model bench, 2b75f00).
+   at each corner. The model then came within 0.6% of the transistors at
+   -25 dBm and 4.7% at -35 dBm at every corner (model bench on the tree of
+   2b75f00), and within 0.69% at -25 dBm and 0.57% at -35 dBm at every
+   corner once the dark drift of 2.25 was taken off (sign-off run of
+   a1ed209).
 
-The remaining gap at -35 dBm is the model's swing, 0.8% above the
-transistors' fundamental at det (Fourier of the transient, scratch copy at
-tt), and the harmonics, which the model leaves out.
+The model's swing at det is 0.8% above the transistors' fundamental there
+(Fourier of the transient, scratch copy at tt), and the model leaves out the
+harmonics.
 
 2.27 Stock power grid sets the decoder's die
 --------------------------------------------
@@ -475,3 +500,49 @@ Mismatch spreads the drift by little, because the detector and PTC diode set
 the drift through their inversion level and the node's losses, which track
 across the die. Every sample holds the specification's 15% with 2.3 points
 to spare.
+
+3.3 Model records
+-----------------
+``make model-records`` runs the model bench at tt and at the typical process
+at 0 and 100 C, the power points (the model bench's transient at eight
+powers, each with reltol scaled to its shift and less a dark run) at tt, and
+then models/records.py, which writes build/records/responsivity_power.csv,
+responsivity_temperature.csv, error_power.csv and error_budget.csv. The
+simulations were run on 362c698, whose decks a1ed209 keeps unchanged, and
+records.py of a1ed209 read them. The records are given in the following
+table, and the datasheet's curves and error budget are drawn from them.
+
++----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
+| Power (dBm)          | -45    | -40    | -35    | -30    | -25    | -20    | -15    | -10    |
++======================+========+========+========+========+========+========+========+========+
+| model (V/W)          | 1010   | 1010   | 1012   | 1019   | 1041   | 1108   | 1209   | 1120   |
++----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
+| transistors (V/W)    | 1004   | 1007   | 1011   | 1021   | 1048   | 1140   | 1279   | 1177   |
++----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
+
+Over temperature at -25 dBm, the model from the 27 C blocks gives 1104,
+1041 and 905 V/W at 0, 27 and 100 C against 1092, 1048 and 930 V/W from
+transistor runs there, so it reads the drift 1.8 points high at 100 C. The
+model bench at the three temperatures agrees with its own transistors within
+0.74% at -25 dBm and 0.60% at -35 dBm. Above -20 dBm the model falls short
+by up to 5.5%, which is the harmonics and the devices' capacitance moving
+with the swing, both of which it leaves out.
+
+The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
+dark residue's mean and sigma from the darkdrift bench of the sign-off run
+of 46fc9d4 (-61 and 90 uV, 30 samples) and a gain sigma of 0.24%. Its
+results are in the datasheet, section 7.
+
+3.4 Tester sequence
+-------------------
+``make tester`` walks the wafer-sort sequence of the datasheet (section 8)
+in one dark transient of 50 us at tt and slow_cold (benches/tester.sp,
+records configuration, 18 to 20 s of CPU each). On aac4641 every reading
+settled within its band before the end of its phase, with the slowest at
+power-up (11.2 us from the start of a 10 us ramp at slow_cold) and the tin
+steps (1.87 us within 0.1%). The gains read 9.934 and 9.941 at tt, equal to
+the gain bench's operating points within 0.01%. The bench draws no
+mismatch, so the offset mode's step on a nominal die is only 7 uV. With the
+sink on from the start of the ramp, the iref pin sits near -0.44 V until the
+supply rises, because the bench has no ESD clamp there.
+

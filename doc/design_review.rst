@@ -14,7 +14,7 @@ it. That review, by hand calculation, gave six findings (DR-14 to DR-19).
 The table below gives, for each finding, the failing case, its severity, the
 fix, and the run that covers it. Unless a row says otherwise, figures come
 from the sign-off run that ``.ci/run`` made on a fresh clone of commit
-b8bfcfd, or from ``signoff sim signoff/sapdet.toml BENCH`` on it (the drawn
+a1ed209, or from ``signoff sim signoff/sapdet.toml BENCH`` on it (the drawn
 detector, PTC network, test mux and op-amp simulated from their extracted
 layouts, the bias bank, feedback string, lines and mode decoder from their
 schematics), and the corner is named.
@@ -33,11 +33,13 @@ schematics), and the corner is named.
        model errs by 20 to 38%.
      - high
      - The node equation carries F(x), and the model must solve it.
-     - The model and its bench are not built yet (listed as pending). The
-       responsivity against power at tt was recorded with
-       ``make sweep-power`` on the circuits of 4714c95 (schematic): 748, 786,
-       803, 834 and 931 V/W at -40, -35, -30, -25 and -20 dBm. It has not
-       been recorded again on the drawn core.
+     - model bench at -25 and -35 dBm at every corner: model_agreement
+       0.69% at ss_cold (0.57% at -35 dBm). The model averages each
+       diode's own curve over the cycle, which gives F(x) and ln I0 on an
+       exponential curve (design notes 2.26). ``make model-records`` on the
+       drawn core at tt: transistors 1004, 1011, 1048, 1140 and 1177 V/W at
+       -45, -35, -25, -20 and -10 dBm, the model within 0.7% up to -25 dBm
+       and 5.5% up to -10 dBm (design notes 3.3).
    * - DR-2
      - Gain mode cannot see the replica's movement under the feedback current
        (R_REP/R1 of 3.7% gave 3.6% error).
@@ -91,10 +93,12 @@ schematics), and the corner is named.
      - CI time spent several times over by long RF runs.
      - medium
      - Only the rf bench runs the whole channel for long (200 ns). The faults
-       are aimed at the step bench and at LVS.
-     - rf bench: 1560 s of CPU at tt, 1551 s at ss_cold, 1531 s at ff_hot,
-       above the plan's 6 minutes, and 1695 s of wall time for the whole CI
-       run (README, section 5). The CPU target is not met.
+       are aimed at the step, model and logic benches and at LVS.
+     - rf bench: 1848 s of analysis time at tt, 1857 s at ss_cold and
+       1762 s at ff_hot, above the plan's 6 minutes, and 2396 s of wall
+       time for the whole CI run (README, section 5). The CPU target is not
+       met. The model bench compares a 30 ns detector-side transient and
+       takes about 4.5 minutes of wall time a corner.
    * - DR-9
      - Responsivity follows 1/I_PTC, and iref had no temperature limit. A
        generator proportional to absolute temperature loses about 20% at

@@ -23,13 +23,13 @@ from sapdet_model import Channel, Network, Readout, dbm_to_watt
 
 ROOT = Path(__file__).resolve().parents[1]
 
-POWERS_DBM = (-25.0, -35.0)
-INJECT     = (0.0, 0.3e-6, 0.6e-6, 0.9e-6)
-SWEEP_LOW  = 0.25
-SWEEP_HIGH = 0.4
-SWEEP_STEP = 0.005
+POWERS_DBM     = (-25.0, -35.0)
+INJECT         = (0.0, 0.3e-6, 0.6e-6, 0.9e-6)
+SWEEP_LOW      = 0.25
+SWEEP_HIGH     = 0.4
+SWEEP_STEP     = 0.005
 RECTIFY_SOURCE = 0.01
-PROBES     = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "foot": "xdut.xcore.xdet.foot"}
+PROBES         = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "foot": "xdut.xcore.xdet.foot"}
 
 
 # ------------------------------------------------------------------------------

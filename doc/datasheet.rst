@@ -1,0 +1,453 @@
+=====================================================
+sapdet, temperature-compensated 41 GHz power detector
+=====================================================
+
+1. Description
+==============
+
+sapdet measures the power of a 41 GHz signal and presents it as a DC voltage
+for the chip's ADC. It is hard IP on IHP SG13G2 for a 5G millimetre-wave
+front end and runs from the chip's 1.2 V logic supply. A diode-connected
+sg13_lv NMOS held at 6 uA rectifies the signal, which reaches it through a
+24 fF tap from a node matched to 50 ohm. A second diode-connected NMOS at
+70 uA (the PTC diode) loads that node with a resistance n V_T/I that rises
+with temperature, so the detector's falling sensitivity is offset by a
+larger node swing when hot. A gain-of-10 amplifier reads the detector against
+a dark replica of eight detector units, and the output is taken as
+vout - vref, which falls with power. Two static pins select an offset mode
+and a gain mode, so that a tester without a 41 GHz source can check the
+readout at wafer sort.
+
+Every figure in this datasheet is an ngspice simulation on the kit's models
+or a result of the kit's stock OpenROAD flow. A figure marked *extracted*
+comes from a run in which the drawn detector, PTC network, test mux and
+op-amp were simulated from their extracted layouts, with the bias bank,
+feedback string, input lines and mode decoder from their schematics. A
+figure marked *model* comes from the Python model of section 7. The run that
+made each figure is named beside it. Nothing here has been measured on
+silicon.
+
+2. Block diagram
+================
+
+The channel is built from the blocks drawn below. The input lines stay
+outside the core and are lumped here as inductors with the series loss of a
+Q of 20.
+
+::
+
+   sapdet_lines         sapdet_ptc / sapdet_detector         sapdet_testmux     sapdet_opamp
+                                                                                sapdet_feedback
+   rfin -[series L]-+- rfn -[tap 24 fF]-+- det -[15 kohm]-[normal gate]-+
+                    |                   |                               |
+                 [stub]            detector NMOS   tin -[gate]-[divider, 0.1]-[gain gate]-+
+                    |               (6 uA)                              |        |
+                    +-[cmim]-+ ptcn     |          vref -[offset gate]--+        |
+                             |          foot -[1.9 kohm || 1 pF]- vss   +-> (+)  |
+               PTC NMOS -----+-[PTC line]- ptcr -[1 pF]                    amp --+-- vout
+               (70 uA)                  |                      fb ----> (-)      |
+                                        |                       |                |
+   replica, 8 detector units (48 uA) on foot --- vref --[R1]--- fb ---[R2]-------+
+   sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 -> gate enables
+
+3. Pins
+=======
+
+The pins of the channel are given in the following table.
+
++--------+-----------+--------------------------------------------------------------+
+| Pin    | Direction | Description                                                  |
++========+===========+==============================================================+
+| rfin   | input     | 41 GHz input from the coupler, 50 ohm, on chip (no pad)      |
++--------+-----------+--------------------------------------------------------------+
+| vout   | output    | vref + 10 (detector - replica), falls with power             |
++--------+-----------+--------------------------------------------------------------+
+| vref   | output    | replica voltage, the reference for vout                      |
++--------+-----------+--------------------------------------------------------------+
+| tin    | input     | tester's gain-test voltage, 0.30 to 0.50 V, open in mission  |
+|        |           | mode                                                         |
++--------+-----------+--------------------------------------------------------------+
+| iref   | input     | 10 uA sunk from the pin, within 1% of its 27 C value from    |
+|        |           | 0 to 100 C                                                   |
++--------+-----------+--------------------------------------------------------------+
+| tm0,   | input     | static test-mode pins, 1.2 V CMOS                            |
+| tm1    |           |                                                              |
++--------+-----------+--------------------------------------------------------------+
+| vdd    | supply    | 1.2 V (1.08 to 1.32 V), shared with the chip's logic         |
++--------+-----------+--------------------------------------------------------------+
+| vss    | ground    |                                                              |
++--------+-----------+--------------------------------------------------------------+
+
+Every figure in sections 5 and 8 was simulated with the ADC's sampling
+capacitors of 2 pF on vout and on vref and no DC load, rfin driven from
+50 ohm, iref from a current source with 10 Mohm and 1 pF across it, tin from
+1 kohm, and tm0 and tm1 from 1 kohm with 100 ps edges.
+
+4. Modes
+========
+
+The modes decode as in the following table.
+
++-----+-----+---------+--------------------------------+-------------------------------+
+| tm1 | tm0 | Mode    | Amplifier input                | Reading                       |
++=====+=====+=========+================================+===============================+
+| 0   | 0   | normal  | detector through 15 kohm       | vout - vref = 10 (det - rep)  |
++-----+-----+---------+--------------------------------+-------------------------------+
+| 0   | 1   | offset  | replica                        | vout - vref = 10 V_os         |
++-----+-----+---------+--------------------------------+-------------------------------+
+| 1   | 0   | gain    | 0.1 tap of a divider between   | vout = tin                    |
+|     |     |         | tin and the replica            |                               |
++-----+-----+---------+--------------------------------+-------------------------------+
+| 1   | 1   | normal  | detector through 15 kohm       | as 00                         |
++-----+-----+---------+--------------------------------+-------------------------------+
+
+In gain mode the output follows tin and not the replica, so the tester reads
+the gain as the change of vout over 0.1 times the change of tin. Normal-mode
+gain also carries the replica's movement under the feedback current, which
+gain mode cannot see, and the test_gain row of section 5 holds the
+difference.
+
+5. Electrical characteristics
+=============================
+
+The characteristics below come from the sign-off run that ``.ci/run`` made
+on a fresh clone of commit a1ed209 (``signoff run signoff/sapdet.toml``),
+at the corners tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
+passives) and ff_hot (ff, 1.32 V, 100 C, bcs passives), unless a row names
+another run. The figure is the worst over the corners, with its corner. A
+row marked 30 samples is judged on 30 fixed-seed mismatch samples. Every
+row of the specification is given in the following table.
+
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
++==========================+===================+============================+=========+===========+===========+
+| responsivity, 41 GHz,    | >= 400 V/W        | 877 V/W (1028 at tt, 1093  | ff_hot  | extracted | rf        |
+| -25 dBm, detector to     |                   | at ss_cold)                |         |           |           |
+| replica                  |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| responsivity drift from  | within 15%        | 12.3%                      | ss_cold | extracted | drift     |
+| 27 C, 0 to 100 C         |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| input reflection, 40.5   | <= -8 dB          | -14.2 dB                   | ff_hot  | extracted | s11       |
+| to 42.5 GHz              |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| amplifier offset before  | within 4.5 mV     | -1.56 mV (mean and 3       | tt      | extracted | offset    |
+| trim, input-referred     |                   | sigma, 30 samples)         |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| supply rejection at 100  | >= 30 dB          | 56.0 dB                    | ss_cold | extracted | psrr      |
+| kHz                      |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| test-mode gain against   | <= 2%             | 0.73%                      | ff_hot  | extracted | gain      |
+| normal-mode gain         |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | extracted | power     |
+| included                 |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| channel output over      | >= 3800 V/W       | 8563 V/W                   | tt      | extracted | rf        |
+| power, -25 dBm, at tt    |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| channel output over      | >= 3800 V/W       | 7383 V/W                   | ff_hot  | extracted | rf        |
+| power, -25 dBm           |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| phase margin of the      | >= 60 deg         | 65.1 deg (gain mode)       | ff_hot  | extracted | loop      |
+| readout loop             |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| model against            | <= 10%            | 0.69%                      | ss_cold | model,    | model     |
+| transistors, output at   |                   |                            |         | extracted |           |
+| -25 dBm                  |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |
+| reset test               |                   |                            |         | gates     |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| mode decoder slack, slow | >= 0 ns           | 0.118 ns (hold, fast       |         | routed    | flow      |
+| and fast, 5% derate      |                   | corner)                    |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| mode decoder routing and | 0                 | 0                          |         | routed    | flow      |
+| antenna violations       |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 143 pW/rtHz, an estimate   | tt      | extracted | noise     |
+| (stretch)                |                   | from .noise                |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| output disturbance from  | <= 1 mV           | 3.61 mV, not met           | ss_cold | extracted | disturb   |
+| the chip's logic         |                   |                            |         |           |           |
+| (stretch)                |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+
+The project holds five more rows of its own, given in the following table.
+
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
++==========================+===================+============================+=========+===========+===========+
+| readout error 1 us after | within 1%         | -0.59%                     | ss_cold | extracted | step      |
+| a 100 nA step            |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| dark output, mean less 3 | >= 0.23 V         | 0.265 V (30 samples)       | ff_hot  | extracted | offset    |
+| sigma                    |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| input pair tail's        | >= 0.15 V         | 0.167 V (30 samples)       | ss_cold | extracted | offset    |
+| source-drain voltage,    |                   |                            |         |           |           |
+| mean less 3 sigma        |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| dark offset moved from   | within 63 uV      | -330 uV (30 samples), not  | tt      | extracted | darkdrift |
+| 27 C at 0 or 100 C,      |                   | met                        |         |           |           |
+| input-referred           |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| model's drift from 27 C  | <= 15%            | 13.3%                      | ss_cold | model     | model     |
+| at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+
+The dark offset left after the 27 C reading is not met. Its best figure
+after four recorded attempts is -330 uV at the 3 sigma end (mean -61 uV,
+sigma 90 uV), against 63 uV, which is 5% of the -25 dBm signal at the
+400 V/W floor. The detector's own mismatch against the replica dominates.
+Section 7 carries it into the power estimate's error. The supply
+disturbance row is a stretch goal and is not met either.
+
+The dark reading itself, which the tester stores, has a mean of -0.68 mV
+and a sigma of 3.1 mV input-referred at tt (offset bench, 30 samples), so
+vout - vref dark lies within -99 to +85 mV at mean and 3 sigma. The amplifier's
+own offset has a sigma of 0.45 mV at every corner.
+
+Each drawn block is signed off on its own configuration, with zero DRC
+errors and an LVS match and one row on a short bench in which only the block
+is extracted, in the same CI run. The results are given in the following
+table.
+
++-----------------+--------------------------+--------------+--------------------+-----------+
+| Block           | Row                      | Limit        | Figure             | Area      |
++=================+==========================+==============+====================+===========+
+| sapdet_detector | detector responsivity    | >= 400 V/W   | 591 V/W at ff_hot  | 2139 um2  |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_ptc      | PTC network S11          | <= -8 dB     | -10.3 dB           | 1303 um2  |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_testmux  | divider ratio            | within 0.5%  | -0.12%             | 9722 um2  |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_opamp    | phase margin on the      | >= 60 deg    | 64.9 deg           | 6247 um2  |
+|                 | channel's loop bench     |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+
+6. Typical curves
+=================
+
+The curves below are made by ``make curves`` (tools/plot_curves.py) from
+named runs at tt, and each names its run and commit in its caption.
+The responsivity curves take the model's line and the transistors' points
+from ``make model-records`` (section 7). The transistor points are the
+detector-to-replica fall in a 30 ns transient of the whole channel in offset
+mode, less a dark run of the same deck, with the drawn blocks extracted.
+
+.. figure:: responsivity_power.png
+
+   Responsivity against available power at 41 GHz, tt. The model holds the
+   transistors within 0.7% from -45 to -25 dBm and within 5.5% up to
+   -10 dBm. The rise above -30 dBm is the PTC diode's compression, which
+   lets the node swing further.
+
+.. figure:: responsivity_temperature.png
+
+   Responsivity at -25 dBm against temperature, tt. The line is the model
+   with its parameters from the blocks at 27 C, the points are transistor
+   runs at 0, 27 and 100 C.
+
+.. figure:: s11.png
+
+   Input reflection from a 50 ohm port, tt (s11 bench).
+
+.. figure:: step.png
+
+   Readout after a 100 nA step drawn from the detector node, about the
+   detector's shift at -25 dBm, tt (step bench). The band is 1% of the
+   settled change.
+
+7. Error budget of the power estimate
+=====================================
+
+The chip estimates the input power from the readout as
+
+    P = -(y - y_dark) / (G gamma_cal)
+
+where y is vout - vref, y_dark the dark reading stored at wafer sort
+(section 8), G the readout gain and gamma_cal the responsivity at -25 dBm and
+27 C. The amplifier's offset is part of y_dark and so drops out, and what it
+and the detector's mismatch move with temperature is the dark residue. The
+model (models/sapdet_model.py) solves the 41 GHz node with both diodes on
+their own swept curves, takes the detector's fall over one RF cycle under
+its held current, and applies the readout gain with its finite loop gain,
+the residue and the supply ripple through the measured supply gain. Its
+parameters come from block simulations at the corner (model bench), and it
+agrees with the transistors within 0.69% at -25 dBm and 0.57% at
+-35 dBm at every corner (sign-off run of a1ed209).
+
+The following table gives the estimate's error against power at 27 C with
+the single calibration at -25 dBm (model, tt, ``make model-records``, whose
+simulations ran on 362c698).
+
++---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+| Power (dBm)         | -45   | -40   | -35   | -30   | -25   | -20   | -15   | -10   |
++=====================+=======+=======+=======+=======+=======+=======+=======+=======+
+| error (%)           | -3.1  | -3.0  | -2.8  | -2.1  | 0     | +6.4  | +16.1 | +7.6  |
++---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+
+The error against temperature at -25 dBm comes from a seeded Monte Carlo of
+10000 dies on the model (seed 20261223). Each die draws its dark residue at
+100 C from the darkdrift bench's spread in the sign-off run of a1ed209
+(mean -61 uV, sigma 90 uV input-referred, 30 samples), which scales in
+proportion to the step from 27 C, and its gain error with a sigma of 0.24%,
+which takes the test gain row's worst corner (0.73%) as a 3 sigma bound on
+the gain that the tester leaves unknown. Supply ripple of 10 mV at 100 kHz
+enters with a random phase. The results are given in the following table.
+
++------------------+----------------+-----------+-----------+-------------------+
+| Temperature (C)  | Drift alone    | Mean      | Sigma     | 99.73% of dies    |
+|                  | (%)            | (%)       | (%)       | within (%)        |
++==================+================+===========+===========+===================+
+| 0                | +6.0           | +5.3      | 1.0       | 8.3               |
++------------------+----------------+-----------+-----------+-------------------+
+| 25               | +0.4           | +0.4      | 0.3       | 1.1               |
++------------------+----------------+-----------+-----------+-------------------+
+| 50               | -4.6           | -4.0      | 0.9       | 6.5               |
++------------------+----------------+-----------+-----------+-------------------+
+| 75               | -9.1           | -7.8      | 1.8       | 13.0              |
++------------------+----------------+-----------+-----------+-------------------+
+| 100              | -13.1          | -11.3     | 2.7       | 19.1              |
++------------------+----------------+-----------+-----------+-------------------+
+
+At 100 C each source alone contributes as in the following table.
+
++-------------------------------+--------------------------------+--------------------------+
+| Source                        | Size                           | Error of the estimate    |
++===============================+================================+==========================+
+| responsivity drift            | model at tt, -25 dBm           | -13.1%                   |
++-------------------------------+--------------------------------+--------------------------+
+| dark residue                  | -61 uV mean, 90 uV sigma       | +1.8% mean, 2.7% sigma   |
++-------------------------------+--------------------------------+--------------------------+
+| readout gain                  | 0.24% sigma                    | 0.24% sigma              |
++-------------------------------+--------------------------------+--------------------------+
+| supply ripple                 | 10 mV at 100 kHz, supply gain  | 0.07% peak               |
+|                               | of the channel 0.0022          |                          |
++-------------------------------+--------------------------------+--------------------------+
+
+The drift dominates. It meets the specification's 15%, and the model
+predicts it within 1.8 points of the transistors (13.1% against 11.3% at
+100 C, section 6), so a correction by temperature from the model would
+leave mainly the residue. The residue is the specification's unmet row of
+section 5.
+
+8. Tester procedure at wafer sort
+=================================
+
+The tester has no 41 GHz source, so rfin stays dark (its 50 ohm source off)
+throughout. It drives tm0, tm1 and tin, sinks iref, and reads vout and vref
+with a differential DC voltmeter. The steps below were walked in one
+transient by the tester bench (``make tester``, records configuration, on
+aac4641, extracted, at tt and at slow_cold, which is ss, 1.08 V, 0 C), and
+the settling times are that bench's. Each wait is at least twice the slowest
+settling seen.
+
+1. Power-up. Ramp vdd to its level with iref sinking 10 uA, tm0 = tm1 = 0
+   and tin at 0.30 V. Wait 25 us after the start of a 10 us ramp. The output
+   is within 0.1 mV of its dark value 10.1 us (tt) and 11.2 us (slow_cold)
+   after the ramp starts.
+2. Offset mode. Set tm0 = 1. Wait 5 us, then read vout - vref. The offset
+   is V_os = (vout - vref)/10 and must lie within +-4.5 mV, the
+   specification's offset limit. The reading settles within 0.1 mV in
+   0.05 us (tt) and 0.20 us (slow_cold) on a nominal die, and a die with a
+   large offset settles as the readout does after a step (within 1% in
+   1 us).
+3. Gain mode. Set tm0 = 0 and tm1 = 1, with tin at 0.30 V. Read vout at tin
+   = 0.30, 0.33, 0.47 and 0.50 V, waiting 5 us after each tin edge (a 1 us
+   edge through the tester's 1 kohm). The gain of each pair is
+   (vout(0.33) - vout(0.30))/(0.1 x 0.03) and (vout(0.50) - vout(0.47))/
+   (0.1 x 0.03). Both must lie within 2% of 9.94, and the two must agree
+   within 0.5%. The nominal die reads 9.934 and 9.941 (tt), and 9.940 and
+   9.946 (slow_cold). The first reading settles in 1.34 us after the mode
+   edge, and each tin step within 0.1% in 1.87 us from the start of its edge.
+4. Dark reading. Set tm0 = tm1 = 0. Wait 5 us, then read vout - vref and
+   store it, because the loop subtracts it from every later reading. It
+   settles within 0.1 mV in 0.48 us (tt) and 1.02 us (slow_cold), and
+   repeats the power-up reading within 0.04 uV. The dark reading holds the
+   detector's mismatch against the replica, which offset mode cannot see.
+   It must lie within +-100 mV, which holds the 3 sigma spread of section 5
+   (-99 to +85 mV at tt). A die outside it has a detector or replica far
+   from its design, and one whose dark output sits low leaves no room for the
+   signal at ff_hot.
+
+The waits add up to 55 us, and the sequence takes six DC readings (offset,
+four gain levels and dark). The test time per die is set by the tester's
+own DC reading time, which this datasheet does not know. At 1 ms a reading
+it is about 6 ms.
+
+A failing reading points at the blocks in the following table.
+
++-------------------------------+----------------------------------------------------------+
+| Reading                       | Points at                                                |
++===============================+==========================================================+
+| no settled output at power-up | supply or iref missing, or the bias bank                 |
++-------------------------------+----------------------------------------------------------+
+| offset outside +-4.5 mV       | the op-amp's input pair or load mirror, or the offset    |
+|                               | gate of the test mux                                     |
++-------------------------------+----------------------------------------------------------+
+| both gains low or high        | the feedback string's ratio (R1, R2), the divider, the   |
+|                               | tin gate, or the op-amp's loop gain                      |
++-------------------------------+----------------------------------------------------------+
+| the two gains disagree        | the output stage near its knee at the low pair, or a     |
+|                               | divider unit out of ratio                                |
++-------------------------------+----------------------------------------------------------+
+| gain mode equals offset mode  | the mode decoder or the gain gate                        |
++-------------------------------+----------------------------------------------------------+
+| dark reading outside its      | the detector or the replica (mismatch, a damaged unit,   |
+| window                        | the foot), or the normal gate of the test mux            |
++-------------------------------+----------------------------------------------------------+
+
+9. Layout and integration
+=========================
+
+The detector, PTC network, test mux and op-amp are drawn in KLayout from the
+kit's PCells by layout/sapdet_layout.py, each with zero DRC errors and an
+LVS match in its own sign-off configuration. The mode decoder is placed and
+routed by the kit's stock OpenROAD flow. The bias bank and the feedback
+string are not drawn yet, and the core has not been assembled, so the
+core's outline and its pin placement are not fixed. The drawn blocks and
+their pins are given in the following table (build/gds, made by
+``make layout``, and the flow's results for the decoder).
+
++-----------------+-----------------+----------------------------------------------------+
+| Block           | Size (um)       | Pins, from the block's lower left corner           |
++=================+=================+====================================================+
+| sapdet_detector | 53.2 x 40.2     | rfn on TopMetal1 at top centre (26.6, 37.6), det   |
+|                 |                 | and vss on Metal1 near the top, rep on Metal2 at   |
+|                 |                 | the left of the top edge                           |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_ptc      | 28.2 x 46.2     | rfn on TopMetal1 at the top left (6.6, 40.1),      |
+|                 |                 | ptcr on TopMetal1 low (14.1, 14.1), ptcn on Metal5 |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_opamp    | 89.1 x 70.1     | inp, inn on Metal2 at the left edge, pbias, vdd    |
+|                 |                 | and vss on Metal1 at the left, out on Metal3 at    |
+|                 |                 | the bottom (62.5, 2.9)                             |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_testmux  | 155.0 x 62.7    | select pins, tin, rep, inp and vdd on Metal2 along |
+|                 |                 | the bottom left, det on Metal1 at the bottom       |
+|                 |                 | centre (74.5, 0.7)                                 |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_mode     | 94 x 94 (die)   | routed by the stock flow; six cells and eight port |
+|                 |                 | buffers on a 59 um core                            |
++-----------------+-----------------+----------------------------------------------------+
+
+The integrator must provide the following.
+
+- iref: 10 uA sunk from the pin, held within 1% of its 27 C value from 0 to
+  100 C. The responsivity drift of section 5 was simulated with that 1%
+  applied, low when cold and high when hot.
+- The input lines: a series line of 485 pH, a shorted shunt stub of 4 nH at
+  rfn, and a PTC line of 2.5 nH from ptcn to ptcr, each with the series loss
+  of a Q of 20 at 41.5 GHz (sapdet_lines). They were tuned against the
+  extracted core's capacitance at rfn.
+- Supply: vdd at 1.08 to 1.32 V. The supply rejection of section 5 holds
+  at 100 kHz. With the chip's logic on the same supply through 0.5 ohm and
+  1 nH, the output moved by up to 3.61 mV at ss_cold (disturb bench), above
+  the 1 mV stretch goal, so the supply at the core needs local decoupling and
+  a quiet return to vss.
+- The ADC's input on vout and vref must draw no DC current. Every figure was
+  simulated with 2 pF on each.
+- tin is left open in mission mode, and tm0 and tm1 are tied low (or both
+  high) by the chip's logic.

@@ -43,7 +43,7 @@ A picture of the four drawn blocks is in doc/layout.png (made by
 ## 2. Results
 
 All figures below come from the sign-off run that `.ci/run` made on a fresh
-clone of commit b8bfcfd, at the
+clone of commit a1ed209, at the
 corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot
 (ff, 1.32 V, 100 C, bcs passives). The worst corner is named. In the column
 Source, "extracted" means that the drawn detector, PTC network, test mux and
@@ -64,10 +64,11 @@ table.
 | function_typical | >= 3800 V/W at tt | 8563 V/W | extracted | rf |
 | function | >= 3800 V/W | 7383 V/W at ff_hot | extracted | rf |
 | stability | >= 60 deg | 65.1 deg at ff_hot, gain mode | extracted | loop |
-| model_agreement | <= 10% | not built | model | (pending) |
-| logic_bench | 0 failures | not built | RTL | (pending) |
-| logic_slack | >= 0 ns | not built | routed netlist | (pending) |
-| logic_violations | 0 | not built | routed netlist | (pending) |
+| model_agreement | <= 10% | 0.69% at ss_cold, output at -25 dBm (0.57% at -35 dBm) | model against extracted | model |
+| logic_bench | 0 failures | 0, on the RTL and on the mapped cells | RTL, gates | logic |
+| logic_slack | >= 0 ns | 0.118 ns, hold at the fast corner (setup 2.61 ns at slow) | routed layout | flow |
+| logic_violations | 0 | 0 | routed layout | flow |
+| model_drift (project) | <= 15% | 13.3% at ss_cold | model | model |
 | settling (project) | within 1% after 1 us | -0.59% at ss_cold | extracted | step |
 | output_floor (project) | >= 0.23 V, mean less 3 sigma at ff_hot | 0.265 V, 30 samples | extracted, mismatch | offset |
 | input_headroom (project) | >= 0.15 V, mean less 3 sigma at ss_cold | 0.167 V, 30 samples | extracted, mismatch | offset |
@@ -91,6 +92,16 @@ The detector's and PTC network's own benches read lower than the channel,
 because the lines are tuned against the capacitance of the whole drawn core,
 which the schematic neighbours lack (design notes 2.20).
 
+The sign-off runs plant four faults in copies of the project, and each is
+caught, as given in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| feedback_bypass_swapped | bypass counts of the feedback string swapped (circuit) | settling, -59.6% at ss_cold |
+| ptc_mirror_units | PTC mirror entered with 7 units instead of 70 (circuit); the model's PTC current moves from 72 to 7.3 uA and its responsivity from 1041 to 1617 V/W at tt | model_drift, 18.6% at ss_cold |
+| foot_cap_unstrapped | the foot's bypass capacitor left unconnected in the detector's layout | LVS of sapdet_detector |
+| mode_codes_swapped | replica and tap codes swapped in the decoder's RTL | logic_bench, 48 failures |
+
 The rf bench reads the output 190 to 200 ns after the envelope starts, and
 the readout settles to within 1% only after about 1 us (settling row), so the
 function rows understate the settled output. The bench prints the share still
@@ -101,13 +112,15 @@ ff_hot. The lowest vout at -25 dBm is 0.338 V at ff_hot.
 
 The project needs the machine's `signoff` command, which is its sign-off:
 only a run whose last line is `SIGNOFF PASS` is signed off. Today the run of
-signoff/sapdet.toml ends in `SIGNOFF OPEN`, because the rows listed in
-`signoff/pending` are not met or not built yet, so the channel is not signed
-off. The four drawn blocks are signed off on their own configurations
+signoff/sapdet.toml ends in `SIGNOFF OPEN`, because the dark_residue row,
+listed in `signoff/pending` with its best figure and its four recorded
+attempts, is not met, so the channel is not signed off. The four drawn blocks are signed off on their own configurations
 (signoff/sapdet_BLOCK.toml, DRC, LVS and one row each). It also needs ngspice
 45 with the kit's OSDI models, KLayout 0.30 with the kit's SG13_dev PCells,
-Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and
-Python 3.11 with pytest (`requirements.txt`).
+Yosys with `read_slang`, Icarus Verilog 13, OpenROAD-flow-scripts under
+`$FLOW_HOME` with its ihp-sg13g2 platform, the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make and Python 3.11 with pytest, numpy, scipy and
+matplotlib (`requirements.txt`).
 
 On a fresh machine, two commands do the work:
 
@@ -120,9 +133,12 @@ make test    # builds the mode decoder netlist and the layouts, and runs the tes
 `make test`, runs `signoff run` whole on every configuration in signoff/, and
 prints `signoff/pending`. Records outside the sign-off run are make targets on
 records/sapdet_records.toml: `make crossings` (short benches at the crossing
-corners), `make drift-seeds` (drift over 30 mismatch samples) and
-`make sweep-power` (responsivity against input power at tt). Their results
-are in the design notes, section 3.
+corners), `make drift-seeds` (drift over 30 mismatch samples),
+`make model-records` (the model over power and temperature, its error budget
+and the transistor points it is drawn against), `make tester` (the wafer-sort
+sequence in one transient) and `make sweep-power` (the whole channel's rf
+bench over power at tt). `make curves` draws the datasheet's curves. Their
+results are in the design notes, section 3, and in doc/datasheet.rst.
 
 ## 4. Pins
 
@@ -147,12 +163,15 @@ The modes decode as follows: tm1 tm0 = 00 and 11 select the detector (normal),
 
 ## 5. Run times
 
-On 8 cores, `.ci/run` on a fresh clone of commit b8bfcfd took 1695 s of wall
-time, most of it the three rf runs in parallel. The rf bench takes 1560 s of
-CPU at tt, 1551 s at ss_cold and 1531 s at ff_hot, well above the 6 minutes
-that the plan allows at ss_cold, because the extracted detector and PTC
-diode are simulated finger by finger in the RF model (448 s at tt on the
-schematics of 4714c95). The bench's time-out is 45 minutes.
+On 8 cores, `.ci/run` on a fresh clone of commit a1ed209 took 2396 s of wall
+time, most of it the three rf runs in parallel, so the aim of 30 minutes is
+not met. The rf bench took 1848 s of
+analysis time at tt, 1857 s at ss_cold and 1762 s at ff_hot, well above the
+6 minutes that the plan allows at ss_cold, because the extracted detector
+and PTC diode are simulated finger by finger in the RF model (448 s at tt on
+the schematics of 4714c95). The bench's time-out is 45 minutes. The model
+bench took about 4.5 minutes of wall time a corner, with two ngspice runs at
+once, and the mode decoder's flow about 45 s.
 
 ## 6. Repository
 
