@@ -262,7 +262,7 @@ mode, less a dark run of the same deck, with the drawn blocks extracted.
 7. Error budget of the power estimate
 =====================================
 
-The chip estimates the input power from the readout as
+The chip estimates the input power from the readout as::
 
     P = -(y - y_dark) / (G gamma_cal)
 
@@ -273,14 +273,16 @@ and the detector's mismatch move with temperature is the dark residue. The
 model (models/sapdet_model.py) solves the 41 GHz node with both diodes on
 their own swept curves, takes the detector's fall over one RF cycle under
 its held current, and applies the readout gain with its finite loop gain,
-the residue and the supply ripple through the measured supply gain. Its
+the residue, the supply ripple through the measured supply gain and the
+output noise from a .noise run of the channel. Its
 parameters come from block simulations at the corner (model bench), and it
 agrees with the transistors within 0.69% at -25 dBm and 0.57% at
--35 dBm at every corner (sign-off run of a1ed209).
+-35 dBm at every corner (sign-off run of a1ed209). Its noise-equivalent
+power at 10 kHz is 140 pW/rtHz at tt (model bench in ``make model-records``),
+against the noise bench's estimate of 143 pW/rtHz.
 
 The following table gives the estimate's error against power at 27 C with
-the single calibration at -25 dBm (model, tt, ``make model-records``, whose
-simulations ran on 362c698).
+the single calibration at -25 dBm (model, tt, ``make model-records``).
 
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
 | Power (dBm)         | -45   | -40   | -35   | -30   | -25   | -20   | -15   | -10   |
@@ -289,27 +291,30 @@ simulations ran on 362c698).
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
 
 The error against temperature at -25 dBm comes from a seeded Monte Carlo of
-10000 dies on the model (seed 20261223). Each die draws its dark residue at
-100 C from the darkdrift bench's spread in the sign-off run of a1ed209
+10000 dies on the model (seed 20261223). Each die draws its dark residue,
+taken as its value at 100 C, from the darkdrift bench's spread in the
+sign-off run of a1ed209
 (mean -61 uV, sigma 90 uV input-referred, 30 samples), which scales in
 proportion to the step from 27 C, and its gain error with a sigma of 0.24%,
 which takes the test gain row's worst corner (0.73%) as a 3 sigma bound on
 the gain that the tester leaves unknown. Supply ripple of 10 mV at 100 kHz
-enters with a random phase. The results are given in the following table.
+enters with a random phase, and the output noise integrated from 100 Hz to
+10 kHz (279 uV rms at tt) as a normal draw, which stands for a reading
+averaged over about 50 us. The results are given in the following table.
 
 +------------------+----------------+-----------+-----------+-------------------+
 | Temperature (C)  | Drift alone    | Mean      | Sigma     | 99.73% of dies    |
 |                  | (%)            | (%)       | (%)       | within (%)        |
 +==================+================+===========+===========+===================+
-| 0                | +6.0           | +5.3      | 1.0       | 8.3               |
+| 0                | +6.0           | +5.3      | 1.4       | 9.2               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 25               | +0.4           | +0.4      | 0.3       | 1.1               |
+| 25               | +0.4           | +0.4      | 0.9       | 2.9               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 50               | -4.6           | -4.0      | 0.9       | 6.5               |
+| 50               | -4.6           | -4.0      | 1.2       | 7.4               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 75               | -9.1           | -7.8      | 1.8       | 13.0              |
+| 75               | -9.1           | -7.8      | 2.0       | 13.4              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 100              | -13.1          | -11.3     | 2.7       | 19.1              |
+| 100              | -13.1          | -11.3     | 2.9       | 19.3              |
 +------------------+----------------+-----------+-----------+-------------------+
 
 At 100 C each source alone contributes as in the following table.
@@ -326,11 +331,14 @@ At 100 C each source alone contributes as in the following table.
 | supply ripple                 | 10 mV at 100 kHz, supply gain  | 0.07% peak               |
 |                               | of the channel 0.0022          |                          |
 +-------------------------------+--------------------------------+--------------------------+
+| output noise, 100 Hz to       | 279 uV rms at the output       | 0.86% sigma              |
+| 10 kHz                        |                                |                          |
++-------------------------------+--------------------------------+--------------------------+
 
 The drift dominates. It meets the specification's 15%, and the model
 predicts it within 1.8 points of the transistors (13.1% against 11.3% at
 100 C, section 6), so a correction by temperature from the model would
-leave mainly the residue. The residue is the specification's unmet row of
+leave mainly the residue. The residue is the unmet dark_residue row of
 section 5.
 
 8. Tester procedure at wafer sort
@@ -432,6 +440,10 @@ their pins are given in the following table (build/gds, made by
 | sapdet_mode     | 94 x 94 (die)   | routed by the stock flow; six cells and eight port |
 |                 |                 | buffers on a 59 um core                            |
 +-----------------+-----------------+----------------------------------------------------+
+
+.. figure:: layout.png
+
+   The four drawn blocks side by side (``make layout-picture``).
 
 The integrator must provide the following.
 

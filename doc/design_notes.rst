@@ -508,9 +508,11 @@ at 0 and 100 C, the power points (the model bench's transient at eight
 powers, each with reltol scaled to its shift and less a dark run) at tt, and
 then models/records.py, which writes build/records/responsivity_power.csv,
 responsivity_temperature.csv, error_power.csv and error_budget.csv. The
-simulations were run on 362c698, whose decks a1ed209 keeps unchanged, and
-records.py of a1ed209 read them. The records are given in the following
-table, and the datasheet's curves and error budget are drawn from them.
+power points were simulated on 362c698, whose transient decks are
+unchanged since, and the model runs and records.py on the tree that added
+the model's .noise run (the last commit of these notes). The records are
+given in the following table, and the datasheet's curves and error budget
+are drawn from them.
 
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 | Power (dBm)          | -45    | -40    | -35    | -30    | -25    | -20    | -15    | -10    |
@@ -529,9 +531,11 @@ by up to 5.5%, which is the harmonics and the devices' capacitance moving
 with the swing, both of which it leaves out.
 
 The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
-dark residue's mean and sigma from the darkdrift bench of the sign-off run
-of 46fc9d4 (-61 and 90 uV, 30 samples) and a gain sigma of 0.24%. Its
-results are in the datasheet, section 7.
+dark residue's mean and sigma from the darkdrift bench of the sign-off runs
+of 46fc9d4 and a1ed209 (-61 and 90 uV, 30 samples, equal in both), a gain
+sigma of 0.24% and the output noise from 100 Hz to 10 kHz (279 uV rms at
+tt). The model's NEP at 10 kHz is 140 pW/rtHz at tt against the noise
+bench's 143. The results are in the datasheet, section 7.
 
 3.4 Tester sequence
 -------------------

@@ -29,6 +29,7 @@ SWEEP_LOW      = 0.25
 SWEEP_HIGH     = 0.4
 SWEEP_STEP     = 0.005
 RECTIFY_SOURCE = 0.01
+NOISE_BAND     = (100.0, 10e3)
 PROBES         = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "foot": "xdut.xcore.xdet.foot"}
 
 
@@ -69,7 +70,8 @@ def echo_phasor(name, expression):
 
 def network_deck():
     """The channel dark in normal mode: operating point, 41 GHz network,
-    supply gain and the readout's DC map of detector shift to output."""
+    output noise, supply gain and the readout's DC map of detector shift to
+    output."""
     device = {"ptc": f"v({PROBES['ptc']})",
               "det": f"v({PROBES['det']})-v({PROBES['foot']})"}
     body = pins("normal") + f"""
@@ -93,6 +95,10 @@ op
     body += echo_phasor("z_ptc_ptc", device["ptc"]) + echo_phasor("z_det_ptc", device["det"])
     body += "alter @iptc[acmag]=0\nalter @idet[acmag]=1\nac lin 1 41g 41g\n"
     body += echo_phasor("z_ptc_det", device["ptc"]) + echo_phasor("z_det_det", device["det"])
+    # noise leaves its integral as the current plot and its spectrum just before
+    body += f"noise v(vout,vref) idet dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
+    body += echo("noise_total", "onoise_total") + "setplot previous\n"
+    body += "let points = length(onoise_spectrum)\n" + echo("noise_density", "onoise_spectrum[points-1]")
     body += "alter @idet[acmag]=0\nalter @vsup[acmag]=1\nac lin 1 100k 100k\n"
     body += echo("supply_gain", "mag(v(vout)-v(vref))")
     body += "alter @vsup[acmag]=0\n"
@@ -283,7 +289,9 @@ def channel_from(figures, temp_c):
                         r_string=0.3 / readout["string_current"], r_replica=r_replica,
                         r_foot=r_foot)
     return Channel(network=Network(swing=swing, impedance=impedance), ptc=ptc, detector=detector,
-                   readout=amplifier, supply_gain=network["supply_gain"], temp_c=temp_c)
+                   readout=amplifier, supply_gain=network["supply_gain"],
+                   noise_density=network["noise_density"], noise_total=network["noise_total"],
+                   temp_c=temp_c)
 
 
 def detector_fall(figures, power_dbm):
@@ -302,7 +310,8 @@ def transistor_output(figures, power_dbm):
 
 
 def network_names():
-    names = ["op_det", "op_foot", "op_ptc", "op_ptcr", "op_vref", "op_vout", "supply_gain"]
+    names = ["op_det", "op_foot", "op_ptc", "op_ptcr", "op_vref", "op_vout", "supply_gain",
+             "noise_density", "noise_total"]
     for name in ("source_ptc", "source_det", "z_ptc_ptc", "z_det_ptc", "z_ptc_det", "z_det_det"):
         names += [name + "_re", name + "_im"]
     for index in range(len(INJECT)):
@@ -386,6 +395,7 @@ def evaluate(figures, temp_c):
         "responsivity_vpw":   channel.responsivity(power25),
         "drift_pct":          channel.drift_pct(power25),
         "gain":               channel.readout.gain(),
+        "nep_pw":             1e12 * channel.nep(power25),
         "ptc_current_ua":     1e6 * channel.ptc.current,
         "ptc_slope_mv":       1e3 * channel.ptc.slope(temp_c),
         "detector_slope_mv":  1e3 * channel.detector.slope(temp_c),

@@ -74,19 +74,22 @@ def budget(channel, sigmas, rng):
     27 C reading) and its readout gain error. The residue grows in
     proportion to the step from 27 C, as a current-ratio error's
     n V_T ln(ratio) does. Supply ripple enters at its stated amplitude
-    with a random phase.
+    with a random phase, and the output's noise over 100 Hz to 10 kHz as a
+    normal draw.
     """
     watts = float(dbm_to_watt(-25.0))
     calibration = (watts, CALIBRATION[1])
     residue = rng.normal(sigmas["residue_mean_v"], sigmas["residue_v"], SAMPLES)
     gain = rng.normal(0.0, sigmas["gain"], SAMPLES)
     ripple = sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES))
+    noise = rng.normal(0.0, channel.noise_total, SAMPLES)
     rows = []
     for temp in TEMPS_C:
         drift = channel.estimate_error(watts, temp, calibration=calibration)
         share = (temp - CALIBRATION[1]) / (100.0 - CALIBRATION[1])
         errors = channel.estimate_error(watts, temp, calibration=calibration,
-                                        offset_v=share * residue, gain_error=gain, ripple_v=ripple)
+                                        offset_v=share * residue, gain_error=gain, ripple_v=ripple,
+                                        noise_v=noise)
         rows.append((temp, 100 * drift, 100 * errors.mean(), 100 * errors.std(),
                      100 * np.percentile(np.abs(errors), 99.73)))
     return rows

@@ -169,9 +169,11 @@ class Channel:
     network:    Network
     ptc:        Diode
     detector:   Diode
-    readout:    Readout
-    supply_gain: float = 0.0
-    temp_c:     float = field(default=27.0)
+    readout:       Readout
+    supply_gain:   float = 0.0
+    noise_density: float = 0.0
+    noise_total:   float = 0.0
+    temp_c:        float = field(default=27.0)
 
     def detector_shift(self, power_w, temp_c=None):
         temp_c = self.temp_c if temp_c is None else temp_c
@@ -182,32 +184,38 @@ class Channel:
         """Detector-to-replica shift over available power, V/W."""
         return self.detector_shift(power_w, temp_c) / power_w
 
+    def nep(self, power_w, temp_c=None):
+        """Noise-equivalent power, W/rtHz, from the output noise density."""
+        return self.noise_density / (self.readout.gain() * self.responsivity(power_w, temp_c))
+
     def drift_pct(self, power_w, temps_c=(0.0, 100.0), reference_c=27.0):
         """Largest responsivity change from its value at the reference."""
         reference = self.responsivity(power_w, reference_c)
         return max(abs(100.0 * (self.responsivity(power_w, t) / reference - 1.0)) for t in temps_c)
 
-    def output(self, power_w, temp_c=None, offset_v=0.0, gain_error=0.0, ripple_v=0.0):
+    def output(self, power_w, temp_c=None, offset_v=0.0, gain_error=0.0, ripple_v=0.0,
+               noise_v=0.0):
         """Change of vout - vref from dark, which falls with power.
 
         offset_v is the input-referred dark offset left after the stored
-        27 C reading, gain_error the readout's relative gain error, and
-        ripple_v the supply ripple's amplitude at the output's bandwidth.
+        27 C reading, gain_error the readout's relative gain error, ripple_v
+        the supply ripple at the output's bandwidth, and noise_v the output's
+        own noise in the reading.
         """
         gain = self.readout.gain() * (1.0 + gain_error)
         signal = -self.detector_shift(power_w, temp_c)
-        return gain * (signal + offset_v) + self.supply_gain * ripple_v
+        return gain * (signal + offset_v) + self.supply_gain * ripple_v + noise_v
 
     def estimate(self, output_v, calibration_vpw):
         """Power estimate from an output change and one stored responsivity."""
         return -output_v / (self.readout.gain() * calibration_vpw)
 
     def estimate_error(self, power_w, temp_c=None, calibration=(10 ** (-2.5) * 1e-3, 27.0),
-                       offset_v=0.0, gain_error=0.0, ripple_v=0.0):
+                       offset_v=0.0, gain_error=0.0, ripple_v=0.0, noise_v=0.0):
         """Relative error of the power estimate, the responsivity stored at
         one power and temperature (-25 dBm, 27 C by default)."""
         stored = self.responsivity(*calibration)
-        reading = self.output(power_w, temp_c, offset_v, gain_error, ripple_v)
+        reading = self.output(power_w, temp_c, offset_v, gain_error, ripple_v, noise_v)
         return self.estimate(reading, stored) / power_w - 1.0
 
 

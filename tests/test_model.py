@@ -298,3 +298,23 @@ def test_budget_without_spread_is_the_drift_and_grows_with_it():
     rows = {row[0]: row for row in budget(model, noisy, np.random.default_rng(1))}
     assert rows[100.0][3] > rows[75.0][3] > rows[50.0][3]
     assert rows[0.0][3] > rows[25.0][3]
+
+
+def test_nep_is_the_output_noise_over_gain_and_responsivity():
+    from dataclasses import replace
+    model = replace(channel(), noise_density=1e-6)
+    power = float(dbm_to_watt(-25.0))
+    expected = 1e-6 / (model.readout.gain() * model.responsivity(power))
+    assert model.nep(power) == pytest.approx(expected, rel=1e-9)
+    assert replace(model, noise_density=2e-6).nep(power) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_budget_noise_spreads_the_estimate_by_its_share_of_the_signal():
+    from dataclasses import replace
+    from records import budget
+    power = float(dbm_to_watt(-25.0))
+    model = replace(channel(), noise_total=1e-3)
+    quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    rows = {row[0]: row for row in budget(model, quiet, np.random.default_rng(2))}
+    share = 1e-3 / (model.readout.gain() * model.responsivity(power) * power)
+    assert rows[25.0][3] == pytest.approx(100 * share, rel=0.05)
