@@ -202,7 +202,9 @@ gives nV_T ln(ratio), which grows with absolute temperature, and a detector
 of the area that would hold 63 uV (about 20 times today's) loses the
 rectification of 2.3. A loop that reads the dark offset at temperature, or
 the on-chip offset store with readings at two temperatures, would remove it.
-The model is to carry the residue as an error term.
+The model carries the residue as an error term (datasheet, section 7), and
+each attempt has its record in records/dark_residue, which the row lists as
+out of reach.
 
 2.11 Mode decoder pins unknown to Yosys
 ---------------------------------------
