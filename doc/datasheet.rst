@@ -417,7 +417,7 @@ routed by the kit's stock OpenROAD flow. The bias bank and the feedback
 string are not drawn yet, and the core has not been assembled, so the
 core's outline and its pin placement are not fixed. The drawn blocks and
 their pins are given in the following table (build/gds, made by
-``make layout``, and the flow's results for the decoder).
+``make layout`` on a1ed209, and the flow's results for the decoder).
 
 +-----------------+-----------------+----------------------------------------------------+
 | Block           | Size (um)       | Pins, from the block's lower left corner           |
@@ -456,7 +456,8 @@ The integrator must provide the following.
   extracted core's capacitance at rfn.
 - Supply: vdd at 1.08 to 1.32 V. The supply rejection of section 5 holds
   at 100 kHz. With the chip's logic on the same supply through 0.5 ohm and
-  1 nH, the output moved by up to 3.61 mV at ss_cold (disturb bench), above
+  1 nH, the output moved by up to 3.61 mV at ss_cold (disturb bench,
+  extracted, sign-off run of a1ed209), above
   the 1 mV stretch goal, so the supply at the core needs local decoupling and
   a quiet return to vss.
 - The ADC's input on vout and vref must draw no DC current. Every figure was

@@ -421,6 +421,13 @@ The model's swing at det is 0.8% above the transistors' fundamental there
 (Fourier of the transient, scratch copy at tt), and the model leaves out the
 harmonics.
 
+The model's block runs hold each block's neighbours at the channel's
+operating point (the bias bank's outputs on sources at the channel's
+voltages, the detector and PTC diode swept by a source, the op-amp's loop
+closed at DC only), because they measure one block's parameter each. The
+comparison that the row judges is the whole channel with every block, from
+the 41 GHz source to the output's DC map.
+
 2.27 Stock power grid sets the decoder's die
 --------------------------------------------
 The flow stopped with PDN-0185 at 20% utilisation and at a 57 um core,
@@ -434,6 +441,24 @@ buffers use. A smaller die needs a grid script of the project's own.
 Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of
 outputs that were all known, and the first logic bench counted false
 failures. The bench gathers the outputs into one vector first.
+
+2.29 ngspice traps in the model and tester benches
+--------------------------------------------------
+The model bench's first noise run looked for its spectrum in the plot
+noise1, but ngspice numbers its noise plots on from the earlier analyses of
+the deck (noise3 and noise4 there), and the run stopped. The bench now reads
+the integral from the current plot and the spectrum with ``setplot
+previous``. In the tester bench a ``>`` or ``<`` on a ``let`` line was taken
+as a file redirection, and one early run wrote a file and gave wrong
+settling times without an error, so the bench compares with ``gt``, ``ge``
+and ``le``.
+
+2.30 Attempts listed as text where the row wants records
+--------------------------------------------------------
+The dark residue's row first listed its four attempts in out_of_reach as
+lines of text, which the sign-off run of 1600354 reported as missing files.
+Each attempt is now a short record in records/dark_residue, and the run of
+37573d9 prints the row as unmet and recorded as out of reach.
 
 3. Records outside the sign-off run
 ===================================
