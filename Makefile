@@ -55,7 +55,7 @@ drift-seeds: all
 	signoff sim -j 4 $(RECORDS) drift --corner tt
 
 layout-picture: layout
-	$(KLAYOUT) -zz -r tools/plot_layout.py -rd out=doc/layout.png
+	flock $(KLAYOUT_LOCK) $(KLAYOUT) -zz -r tools/plot_layout.py -rd out=doc/layout.png
 
 # model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm, then
 # the model's curves and error budget. The budget's spreads are those of the

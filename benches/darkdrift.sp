@@ -11,7 +11,7 @@ sapdet darkdrift bench
 .include pins.inc
 
 rrf    rfin  0     50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1

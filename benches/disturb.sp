@@ -25,7 +25,7 @@ cout   vout  0     2p
 cvref  vref  0     2p
 
 rrf    rfin  0     50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 * buffer bank, each driving 100 fF of wire and gates
 vclk   clks  0     pulse(0 {vdd} 100n 100p 100p 4.9n 10n)

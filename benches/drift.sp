@@ -17,7 +17,7 @@ sapdet drift bench
 .include pins.inc
 .include rf_drive.inc
 
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .option method=gear reltol=1e-4
 

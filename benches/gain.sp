@@ -11,7 +11,7 @@ sapdet gain bench
 .include pins.inc
 
 rrf    rfin  0     50
-xdut   rfin det vout vref tin iref tm0 tm1 vdd 0   sapdet_probed
+xdut   rfin det vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_probed
 
 * Small current drawn from the detector node into the common foot, so that
 * the foot carries its usual current, as under RF, and the replica is free.

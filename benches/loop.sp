@@ -18,7 +18,7 @@ sapdet loop bench
 * Voltage injection
 * ------------------------------------------------------------------------------
 rrf    rfin  0     50
-xdut   rfin amp vout vref tin iref tm0 tm1 vdd 0   sapdet_opened
+xdut   rfin amp vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_opened
 vbreak vout  amp   dc 0 ac 1
 
 * ------------------------------------------------------------------------------
@@ -33,7 +33,7 @@ rtin2  tins  tin2  1k
 cout2  vout2 0     2p
 cvref2 vref2 0     2p
 rrf2   rfin2 0     50
-xcur   rfin2 amp2 vout2 vref2 tin2 iref2 tm02 tm12 vdd 0   sapdet_opened
+xcur   rfin2 amp2 vout2 vref2 tout2 tref2 tin2 iref2 tm02 tm12 vdd 0   sapdet_opened
 vshort vout2 amp2  dc 0
 ishunt 0     vout2 dc 0 ac 1
 

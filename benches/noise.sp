@@ -13,7 +13,7 @@ sapdet noise bench
 .include probed.inc
 .include pins.inc
 .include rf_drive.inc
-xdut   rfin det vout vref tin iref tm0 tm1 vdd 0   sapdet_probed
+xdut   rfin det vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_probed
 
 * small-signal current at the detector for the readout gain, returned into
 * the common foot as the detector's own rectified current would be

@@ -10,7 +10,7 @@ sapdet offset bench
 
 * offset mode: amplifier input on the replica
 rrf    rfin  0     50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 * second channel in normal mode, dark, for the detector-to-replica offset
 iiref2 iref2 0     10u
@@ -21,7 +21,7 @@ rtin2  tin2  tins  1k
 cout2  vout2 0     2p
 cvref2 vref2 0     2p
 rrf2   rfin2 0     50
-xdark  rfin2 vout2 vref2 tin2 iref2 tm2 tm2 vdd 0   sapdet
+xdark  rfin2 vout2 vref2 tout2 tref2 tin2 iref2 tm2 tm2 vdd 0   sapdet
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ sapdet power bench
 .include pins.inc
 
 rrf    rfin  0     50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .option method=gear reltol=1e-4
 .tran 0.1n 200n

@@ -10,7 +10,7 @@ sapdet rf bench
 .include pins.inc
 .include rf_drive.inc
 
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .option method=gear reltol=1e-4
 .save v(vout) v(vref) v(xdut.xcore.det)

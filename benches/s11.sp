@@ -12,7 +12,7 @@ sapdet s11 bench
 vport  rfs   0     dc 0 ac 2
 rport  rfs   rfin  50
 
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1

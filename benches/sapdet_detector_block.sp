@@ -13,7 +13,7 @@ sapdet_detector block bench
 .include pins.inc
 .include rf_drive.inc
 
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ rport  rfs   rfin  50
 xlines rfin  rfn   ptcn  ptcr 0              sapdet_lines
 xptc   rfn   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   rep   0                   sapdet_detector
-xbias  iref  det   rep   ptcr vdd            sapdet_bias
+xbias  iref  det   rep   ptcr vdd 0          sapdet_bias
 
 .control
 set num_threads=1

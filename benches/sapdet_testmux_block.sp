@@ -44,12 +44,12 @@ rrf    rfin  0     50
 xlines rfin  rfn   ptcn  ptcr 0              sapdet_lines
 xptc   rfn   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   rep   0                   sapdet_detector
-xbias  iref  det   rep   ptcr vdd            sapdet_bias
+xbias  iref  det   rep   ptcr vdd 0          sapdet_bias
 
 xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd 0
 +      sapdet_mode
 xmux   det rep tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      vdd 0 sapdet_testmux
++      tm0 tm1 vdd 0 sapdet_testmux
 
 * op-amp as a follower, so that inp sees its real input
 xamp   inp   out   out   iref  vdd 0         sapdet_opamp

@@ -16,7 +16,7 @@ sapdet step bench
 .include pins.inc
 
 rrf    rfin  0     50
-xdut   rfin det vout vref tin iref tm0 tm1 vdd 0   sapdet_probed
+xdut   rfin det vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_probed
 
 * settled levels by operating point, then the step with a 1 ns edge
 ihold  det   xdut.xdet.foot {inject}

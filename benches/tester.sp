@@ -90,7 +90,7 @@ cvref  vref  0     2p
 
 * dark input
 rrf    rfin  0     50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .option method=gear reltol=1e-4
 

@@ -3,8 +3,9 @@
 * ==============================================================================
 * Unit device: sg13_lv_pmos w=2u l=1u, one finger, 1 uA at the 10 uA reference.
 * Long L keeps the mirror ratio within a percent over the supply range.
+* vss carries only the substrate ties around the bank.
 
-.subckt sapdet_bias pbias idet irep iptc vdd
+.subckt sapdet_bias pbias idet irep iptc vdd vss
 
 * reference diode, 10 units
 xref   pbias pbias vdd vdd  sg13_lv_pmos w=20u  l=1u ng=10

@@ -12,10 +12,10 @@
 .include sapdet_opamp.sp
 .include sapdet_feedback.sp
 
-.subckt sapdet_core rfn ptcn ptcr vout vref tin iref tm0 tm1 vdd vss
+.subckt sapdet_core rfn ptcn ptcr vout vref tout tref tin iref tm0 tm1 vdd vss
 
 * bias and detector side
-xbias  iref det vref ptcr vdd                 sapdet_bias
+xbias  iref det vref ptcr vdd vss             sapdet_bias
 xptc   rfn ptcn ptcr vss                      sapdet_ptc
 xdet   rfn det vref vss                       sapdet_detector
 
@@ -23,10 +23,10 @@ xdet   rfn det vref vss                       sapdet_detector
 xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
 +      sapdet_mode
 xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      vdd vss sapdet_testmux
++      tm0 tm1 vdd vss sapdet_testmux
 
 * readout amplifier, gain 10 returned to the replica
 xamp   inp fb vout iref vdd vss               sapdet_opamp
-xfb    vout fb vref vss                       sapdet_feedback
+xfb    vout fb vref tout tref vss             sapdet_feedback
 
 .ends sapdet_core

@@ -1,5 +1,5 @@
 * ==============================================================================
-* sapdet_feedback.sp                   gain-of-10 string returned to vref
+* sapdet_feedback.sp                   gain string and tester isolation
 * ==============================================================================
 * R1 and R2 are built from one rhigh unit (w=0.5u l=90u, about 270 kohm at
 * tt), so the ratio of 9 is set by identical units. One unit for R1 keeps
@@ -13,7 +13,7 @@
 * The bypass across R1 is 6 units against 1 across R2, not 9, because the
 * op-amp's input and the string add about 0.35 pF at fb.
 
-.subckt sapdet_feedback out fb ref vss
+.subckt sapdet_feedback out fb ref tout tref vss
 
 * ------------------------------------------------------------------------------
 * R2, out to fb, 9 units, 2.4 Mohm
@@ -44,5 +44,14 @@ xc1c   fb   ref       cap_cmim w=9u  l=9u
 xc1d   fb   ref       cap_cmim w=9u  l=9u
 xc1e   fb   ref       cap_cmim w=9u  l=9u
 xc1f   fb   ref       cap_cmim w=9u  l=9u
+
+* ------------------------------------------------------------------------------
+* tester access, 100 kohm each
+* ------------------------------------------------------------------------------
+* The tester's probe card and meter hang on tout and tref, never on vout and
+* vref. Above a few tens of kHz the loop then sees 100 kohm in place of up to
+* 200 pF. The unit is the test divider's rppd unit, 390 squares in ten stripes.
+xrtout out  tout vss  rppd  w=1u  l=37.86u b=9
+xrtref ref  tref vss  rppd  w=1u  l=37.86u b=9
 
 .ends sapdet_feedback

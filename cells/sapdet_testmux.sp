@@ -5,7 +5,7 @@
 * the NMOS side sets the on-resistance. PMOS bulks go to vdd, NMOS bulks to vss.
 
 .subckt sapdet_testmux det rep tin inp sel_det sel_det_b sel_rep sel_rep_b
-+ sel_tap sel_tap_b vdd vss
++ sel_tap sel_tap_b tm0 tm1 vdd vss
 
 * ------------------------------------------------------------------------------
 * detector isolation
@@ -56,5 +56,15 @@ xdiv7  mid6   mid7   vss        rppd         w=1u   l=37.86u b=9
 xdiv8  mid7   mid8   vss        rppd         w=1u   l=37.86u b=9
 xdiv9  mid8   tap    vss        rppd         w=1u   l=37.86u b=9
 xdiv0  tap    rep    vss        rppd         w=1u   l=37.86u b=9
+
+* ------------------------------------------------------------------------------
+* mode pin pull-downs
+* ------------------------------------------------------------------------------
+* An open tm0 or tm1 would float near mid-rail, where the detector and
+* replica gates conduct together. Each long NMOS holds its pin low, so an
+* open pin reads 0 and selects normal mode, and sinks about 1 uA when the
+* pin is driven high.
+xpd0   tm0    vdd        vss  vss   sg13_lv_nmos w=0.3u l=20u ng=1
+xpd1   tm1    vdd        vss  vss   sg13_lv_nmos w=0.3u l=20u ng=1
 
 .ends sapdet_testmux

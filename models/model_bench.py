@@ -78,7 +78,7 @@ def network_deck():
 .param inject=0
 vrf    rfs   0     dc 0 ac 0
 rrf    rfs   rfin  50
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 iptc   0     {PROBES['ptc']}  dc 0 ac 0
 idet   {PROBES['foot']} {PROBES['det']}  dc 0 ac 0
 iread  {PROBES['det']} {PROBES['foot']}  dc {{inject}}
@@ -119,7 +119,7 @@ vsup   vdd   0     {{vdd}}
 vdet   det   0     {op['op_det']}
 vrep   rep   0     {op['op_vref']}
 vptcr  ptcr  0     {op['op_ptcr']}
-xbias  iref det rep ptcr vdd   sapdet_bias
+xbias  iref det rep ptcr vdd 0 sapdet_bias
 """
 
 
@@ -202,14 +202,14 @@ def readout_deck(op):
     body = bias_bank(op) + f"""
 vinp   inp   0     {op['op_det']}
 xamp   inp inn out iref vdd 0  sapdet_opamp
-xfb    out fb rep 0            sapdet_feedback
+xfb    out fb rep tout tref 0  sapdet_feedback
 cout   out   0     2p
 lloop  fb    inn   1g
 cloop  inn   drive 1
 vdrive drive 0     dc 0 ac 1
 
 vtop   top   0     {op['op_vref'] + 0.3}
-xalone top tap rep 0           sapdet_feedback
+xalone top tap rep topen ropen 0 sapdet_feedback
 
 .control
 set num_threads=1
@@ -231,7 +231,7 @@ def transient_deck(power_dbm, reltol=None):
     body = pins("offset") + f"""
 .param frf=41g prf={power} ton=2n tramp=2n
 .include {ROOT / 'benches' / 'rf_drive.inc'}
-xdut   rfin vout vref tin iref tm0 tm1 vdd 0   sapdet
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1

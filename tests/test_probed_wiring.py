@@ -62,8 +62,8 @@ def test_opened_equals_core():
 def test_opened_break_elsewhere_differs(tmp_path):
     copy = tmp_path / "probed.inc"
     text = (ROOT / "benches" / "probed.inc").read_text()
-    copy.write_text(text.replace("xfb    vout fb vref vss                       sapdet_feedback\n.ends sapdet_opened",
-                                 "xfb    amp fb vref vss                        sapdet_feedback\n.ends sapdet_opened"))
+    copy.write_text(text.replace("xfb    vout fb vref tout tref vss             sapdet_feedback\n.ends sapdet_opened",
+                                 "xfb    amp fb vref tout tref vss              sapdet_feedback\n.ends sapdet_opened"))
     assert rejoined(copy) != expected()
 
 
@@ -72,7 +72,7 @@ def test_opened_break_elsewhere_differs(tmp_path):
 def test_changed_node_differs(tmp_path):
     copy = tmp_path / "probed.inc"
     text = (ROOT / "benches" / "probed.inc").read_text()
-    copy.write_text(text.replace("xfb    vout fb vref vss", "xfb    vout fb det vss"))
+    copy.write_text(text.replace("xfb    vout fb vref tout", "xfb    vout fb det tout"))
     assert instances(copy, "sapdet_probed") != expected()
 
 
