@@ -7,10 +7,11 @@ CONFIG  := signoff/sapdet.toml
 
 .PHONY: all test rf signoff clean
 
-all: mode layout
+all: mode layout merged
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/merged.mk
 include mk/flow.mk
 include mk/curves.mk
 include mk/tester.mk
@@ -57,13 +58,17 @@ drift-seeds: all
 layout-picture: layout
 	flock $(KLAYOUT_LOCK) $(KLAYOUT) -zz -r tools/plot_layout.py -rd out=doc/layout.png
 
-# model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm, then
-# the model's curves and error budget. The budget's spreads are those of the
-# sign-off run's darkdrift and gain rows (design notes, model records).
+# model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm at the
+# three corners, then the model's curves, its error budget and the input
+# range in dBm. The budget's spreads and the ranges are those of the sign-off
+# run's darkdrift, gain, drift and range rows (design notes, model records).
 MODEL_RECORDS := build/records
 model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/model $(RECORDS) model --corner tt,typical_cold,typical_hot
-	signoff sim --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt
+	signoff sim -j 3 --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt,ss_cold,ff_hot
 	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
-	  --points $(MODEL_RECORDS)/points/spec/power_points/tt --out $(MODEL_RECORDS) \
-	  --residue-mean-uv -60.7 --residue-uv 89.9 --gain-pct 0.24 --ripple-mv 10
+	  --points $(MODEL_RECORDS)/points/spec/power_points --out $(MODEL_RECORDS) \
+	  --residue-mean-uv RESIDUE_MEAN --residue-uv RESIDUE_SIGMA --gain-pct GAIN_SIGMA \
+	  --process-pct PROCESS_SIGMA --reference-pct 1 --reference-slope REFERENCE_SLOPE \
+	  --ripple-mv 10 --range-mv tt=RANGE_TT --range-mv ss_cold=RANGE_SS \
+	  --range-mv ff_hot=RANGE_FF

@@ -5,9 +5,11 @@ sapdet loop bench
 * The loop is broken at the op-amp output of the whole channel by
 * Middlebrook's double injection, a series voltage in one copy of the
 * channel and a shunt current in a second copy. Both sides keep their real
-* loads, so no copy of the load is needed. The worst mode sets the margin.
+* loads, so no copy of the load is needed. Every mode is run with the ADC
+* alone and again with the tester's probe on tout and tref (200 pF and
+* 1 Gohm on each). The worst case sets the margin.
 
-.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
+.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35 ctester=1f
 
 .include ../cells/sapdet_core.sp
 .include ../cells/sapdet_lines.sp
@@ -20,6 +22,10 @@ sapdet loop bench
 rrf    rfin  0     50
 xdut   rfin amp vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_opened
 vbreak vout  amp   dc 0 ac 1
+ctout  tout  0     {ctester}
+rtout  tout  0     1g
+ctref  tref  0     {ctester}
+rtref  tref  0     1g
 
 * ------------------------------------------------------------------------------
 * Current injection, second channel with its own pins
@@ -36,12 +42,20 @@ rrf2   rfin2 0     50
 xcur   rfin2 amp2 vout2 vref2 tout2 tref2 tin2 iref2 tm02 tm12 vdd 0   sapdet_opened
 vshort vout2 amp2  dc 0
 ishunt 0     vout2 dc 0 ac 1
+ctout2 tout2 0     {ctester}
+rtout2 tout2 0     1g
+ctref2 tref2 0     {ctester}
+rtref2 tref2 0     1g
 
 .control
 set num_threads=1
-let margins = vector(3)
-let crossings = vector(3)
+let margins = vector(6)
+let crossings = vector(6)
 let index = 0
+
+* ADC alone, then with the tester's probe
+foreach probe 1f 200p
+alterparam ctester=$probe
 
 * normal, offset and gain modes
 foreach code 0 1 2
@@ -72,15 +86,22 @@ foreach code 0 1 2
   let index = index + 1
   destroy all
 end
+end
 
 let normal = margins[0]
 let offset = margins[1]
 let gain = margins[2]
+let normal_probed = margins[3]
+let offset_probed = margins[4]
+let gain_probed = margins[5]
 let phase_margin_deg = vecmin(margins)
 let unity_gain_hz = vecmax(crossings)
 echo phase_margin_normal_deg = $&normal
 echo phase_margin_offset_deg = $&offset
 echo phase_margin_gain_deg = $&gain
+echo phase_margin_normal_probed_deg = $&normal_probed
+echo phase_margin_offset_probed_deg = $&offset_probed
+echo phase_margin_gain_probed_deg = $&gain_probed
 echo unity_gain_hz = $&unity_gain_hz
 echo phase_margin_deg = $&phase_margin_deg
 .endc

@@ -13,10 +13,10 @@ sapdet tester bench
 
 * phase lengths
 .param tramp    = 10u
-.param tnormal  = 20u
-.param toffset  = 5u
-.param tlevel   = 5u
-.param tdark    = 5u
+.param tnormal  = 400u
+.param toffset  = 300u
+.param tlevel   = 300u
+.param tdark    = 300u
 
 * edges and tester levels
 .param tmode    = 100p
@@ -30,7 +30,7 @@ sapdet tester bench
 * the second reading in each phase
 .param band     = 0.1m
 .param stepband = 1m
-.param tcheck   = 2u
+.param tcheck   = 20u
 
 * edge times
 .param toffon   = {tnormal}
@@ -88,6 +88,12 @@ rtin   tins  tin   1k
 cout   vout  0     2p
 cvref  vref  0     2p
 
+* tester's probe and meter on the access pins
+ctout  tout  0     200p
+rtout  tout  0     1g
+ctref  tref  0     200p
+rtref  tref  0     1g
+
 * dark input
 rrf    rfin  0     50
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
@@ -96,8 +102,8 @@ xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1
-save vout vref tin tm0 tm1 vdd iref
-tran 1n $&tstop 0 10n
+save tout tref tin tm0 tm1 vdd iref
+tran 10n $&tstop 0 20n
 
 * ------------------------------------------------------------------------------
 * Phase table
@@ -107,11 +113,12 @@ compose start  values 0 $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon
 compose finish values $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon $&tstop
 compose tested values 0 0 1 1 1 1 0
 
-* Gain phases read vout, the others vout - vref. Comparisons are written
+* The tester reads the access pins. Gain phases read tout, the others
+* tout - tref. Comparisons are written
 * as gt, ge and le, because the control language takes > and < as file
 * redirection.
-let output = v(vout)
-let readout = output - v(vref)
+let output = v(tout)
+let readout = output - v(tref)
 let sample = vector(length(time))
 
 let final = vector(7)
@@ -213,7 +220,7 @@ echo dark_repeat_uv = $&dark_repeat_uv
 * waveforms for inspection
 set wr_singlescale
 set wr_vecnames
-wrdata tester_waves.dat readout v(vout) v(tin) v(tm0) v(tm1) v(vdd) v(iref)
+wrdata tester_waves.dat readout v(tout) v(tin) v(tm0) v(tm1) v(vdd) v(iref)
 .endc
 
 .end

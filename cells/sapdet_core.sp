@@ -25,6 +25,20 @@ xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
 xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
 +      tm0 tm1 vdd vss sapdet_testmux
 
+* ------------------------------------------------------------------------------
+* estimated wiring between the blocks
+* ------------------------------------------------------------------------------
+* From the floorplan planned for the assembled core, with the detector and
+* PTC network on the core's RF edge. These go once the core is drawn and
+* extracted whole.
+* rfn, about 30 um of TopMetal1 from the lines' port to tap and coupling cap
+cwrfn  rfn    vss    3f
+* ptcn and ptcr, about 20 um each from the lines' ports into the PTC network
+cwptcn ptcn   vss    2f
+cwptcr ptcr   vss    3f
+* det, about 60 um of Metal2 from the bias bank and the 15 kohm to the feed
+cwdet  det    vss    6f
+
 * readout amplifier, gain 10 returned to the replica
 xamp   inp fb vout iref vdd vss               sapdet_opamp
 xfb    vout fb vref tout tref vss             sapdet_feedback

@@ -60,18 +60,25 @@ The pins of the channel are given in the following table.
 +========+===========+==============================================================+
 | rfin   | input     | 41 GHz input from the coupler, 50 ohm, on chip (no pad)      |
 +--------+-----------+--------------------------------------------------------------+
-| vout   | output    | vref + 10 (detector - replica), falls with power             |
+| vout   | output    | vref + 10 (detector - replica), falls with power. The chip's |
+|        |           | ADC alone, at most 2 pF and no DC load                       |
 +--------+-----------+--------------------------------------------------------------+
-| vref   | output    | replica voltage, the reference for vout                      |
+| vref   | output    | replica voltage, the reference for vout. The ADC alone, at   |
+|        |           | most 2 pF and no DC load                                     |
++--------+-----------+--------------------------------------------------------------+
+| tout   | output    | tester's access to vout through 100 kohm. At most 200 pF and |
+|        |           | at least 1 Gohm to ground, open in mission mode              |
++--------+-----------+--------------------------------------------------------------+
+| tref   | output    | tester's access to vref through 100 kohm, as tout            |
 +--------+-----------+--------------------------------------------------------------+
 | tin    | input     | tester's gain-test voltage, 0.30 to 0.50 V, open in mission  |
 |        |           | mode                                                         |
 +--------+-----------+--------------------------------------------------------------+
-| iref   | input     | 10 uA sunk from the pin, within 1% of its 27 C value from    |
-|        |           | 0 to 100 C                                                   |
+| iref   | input     | 10 uA sunk from the pin, within 3% (3 sigma) at 27 C and     |
+|        |           | within 1% of its 27 C value from 0 to 100 C                  |
 +--------+-----------+--------------------------------------------------------------+
-| tm0,   | input     | static test-mode pins, 1.2 V CMOS                            |
-| tm1    |           |                                                              |
+| tm0,   | input     | static test-mode pins, 1.2 V CMOS, each pulled down by about |
+| tm1    |           | 1 uA, so open pins select normal mode                        |
 +--------+-----------+--------------------------------------------------------------+
 | vdd    | supply    | 1.2 V (1.08 to 1.32 V), shared with the chip's logic         |
 +--------+-----------+--------------------------------------------------------------+
@@ -81,7 +88,10 @@ The pins of the channel are given in the following table.
 Every figure in sections 5 and 8 was simulated with the ADC's sampling
 capacitors of 2 pF on vout and on vref and no DC load, rfin driven from
 50 ohm, iref from a current source with 10 Mohm and 1 pF across it, tin from
-1 kohm, and tm0 and tm1 from 1 kohm with 100 ps edges.
+1 kohm, and tm0 and tm1 from 1 kohm with 100 ps edges. The loop's margin
+was also simulated with 200 pF and 1 Gohm on tout and on tref, and the
+tester procedure of section 8 with that load. The open-pin rows of section
+5 leave tm0 and tm1 with 20 fF of wiring and nothing else.
 
 4. Modes
 ========
@@ -410,32 +420,41 @@ A failing reading points at the blocks in the following table.
 9. Layout and integration
 =========================
 
-The detector, PTC network, test mux and op-amp are drawn in KLayout from the
-kit's PCells by layout/sapdet_layout.py, each with zero DRC errors and an
-LVS match in its own sign-off configuration. The mode decoder is placed and
-routed by the kit's stock OpenROAD flow. The bias bank and the feedback
-string are not drawn yet, and the core has not been assembled, so the
-core's outline and its pin placement are not fixed. The drawn blocks and
-their pins are given in the following table (build/gds, made by
-``make layout`` on a1ed209, and the flow's results for the decoder).
+Every analog leaf block is drawn in KLayout from the kit's PCells by
+layout/sapdet_layout.py, each with zero DRC errors and an LVS match in its
+own sign-off configuration. The mode decoder is placed and routed by the
+kit's stock OpenROAD flow. The core has not been assembled yet, so its
+outline and pin placement are not fixed, and the channel's benches carry
+estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on
+ptcr and 6 fF on det). The drawn blocks and their pins are given in the
+following table (build/gds, made by ``make layout`` on LAYOUT_COMMIT, and
+the flow's results for the decoder). Positions are from each block's lower
+left corner.
 
 +-----------------+-----------------+----------------------------------------------------+
-| Block           | Size (um)       | Pins, from the block's lower left corner           |
+| Block           | Size (um)       | Pins                                               |
 +=================+=================+====================================================+
-| sapdet_detector | 53.2 x 40.2     | rfn on TopMetal1 at top centre (26.6, 37.6), det   |
-|                 |                 | and vss on Metal1 near the top, rep on Metal2 at   |
-|                 |                 | the left of the top edge                           |
+| sapdet_detector | 65.1 x 44.0     | rfn on TopMetal1 (32.5, 35.2), det on Metal2 at    |
+|                 |                 | the top centre (32.5, 43.8), rep on Metal3 at the  |
+|                 |                 | top left (7.5, 42.5), vss on Metal1                |
 +-----------------+-----------------+----------------------------------------------------+
 | sapdet_ptc      | 28.2 x 46.2     | rfn on TopMetal1 at the top left (6.6, 40.1),      |
 |                 |                 | ptcr on TopMetal1 low (14.1, 14.1), ptcn on Metal5 |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_bias     | 72.6 x 16.7     | pbias, idet, irep and iptc on Metal3 at the right  |
+|                 |                 | edge (69 to 72, 9 to 11), vdd and vss on Metal1    |
 +-----------------+-----------------+----------------------------------------------------+
 | sapdet_opamp    | 89.1 x 70.1     | inp, inn on Metal2 at the left edge, pbias, vdd    |
 |                 |                 | and vss on Metal1 at the left, out on Metal3 at    |
 |                 |                 | the bottom (62.5, 2.9)                             |
 +-----------------+-----------------+----------------------------------------------------+
-| sapdet_testmux  | 155.0 x 62.7    | select pins, tin, rep, inp and vdd on Metal2 along |
-|                 |                 | the bottom left, det on Metal1 at the bottom       |
-|                 |                 | centre (74.5, 0.7)                                 |
+| sapdet_feedback | 54.2 x 97.5     | out and ref on Metal2 at the bottom (27.3, 3), fb  |
+|                 |                 | on Metal2 at the top (27.3, 96.6), tout and tref   |
+|                 |                 | on Metal1 at the left, vss on Metal1               |
++-----------------+-----------------+----------------------------------------------------+
+| sapdet_testmux  | 155.0 x 62.7    | select pins, tin, rep, inp, tm0, tm1 and vdd on    |
+|                 |                 | Metal2 along the bottom, det on Metal1 at the      |
+|                 |                 | bottom centre (74.5, 0.7)                          |
 +-----------------+-----------------+----------------------------------------------------+
 | sapdet_mode     | 94 x 94 (die)   | routed by the stock flow; six cells and eight port |
 |                 |                 | buffers on a 59 um core                            |
@@ -443,24 +462,25 @@ their pins are given in the following table (build/gds, made by
 
 .. figure:: layout.png
 
-   The four drawn blocks side by side (``make layout-picture``).
+   The drawn blocks side by side (``make layout-picture``).
 
 The integrator must provide the following.
 
-- iref: 10 uA sunk from the pin, held within 1% of its 27 C value from 0 to
-  100 C. The responsivity drift of section 5 was simulated with that 1%
-  applied, low when cold and high when hot.
+- iref: 10 uA sunk from the pin, within 3% (3 sigma) at 27 C and held within
+  1% of its 27 C value from 0 to 100 C. The responsivity drift of section 5
+  was simulated with that 1% applied, low when cold and high when hot, and
+  the error budget of section 7 draws the 3%.
 - The input lines: a series line of 485 pH, a shorted shunt stub of 4 nH at
   rfn, and a PTC line of 2.5 nH from ptcn to ptcr, each with the series loss
   of a Q of 20 at 41.5 GHz (sapdet_lines). They were tuned against the
-  extracted core's capacitance at rfn.
-- Supply: vdd at 1.08 to 1.32 V. The supply rejection of section 5 holds
-  at 100 kHz. With the chip's logic on the same supply through 0.5 ohm and
-  1 nH, the output moved by up to 3.61 mV at ss_cold (disturb bench,
-  extracted, sign-off run of a1ed209), above
-  the 1 mV stretch goal, so the supply at the core needs local decoupling and
-  a quiet return to vss.
-- The ADC's input on vout and vref must draw no DC current. Every figure was
-  simulated with 2 pF on each.
-- tin is left open in mission mode, and tm0 and tm1 are tied low (or both
-  high) by the chip's logic.
+  extracted blocks with the wire estimates above. S11 stays below -8 dB for
+  0 to about 8.5 fF of wiring on rfn (design notes 2.35), so the core must
+  keep rfn short or the lines must be retuned.
+- Supply: vdd at 1.08 to 1.32 V, with local decoupling and a quiet return to
+  vss. With the chip's logic on the same supply through 0.5 ohm and 1 nH,
+  the output moved by DISTURB_FIGURE (disturb bench, stretch row).
+- The ADC's input on vout and vref must draw no DC current and load each pin
+  with at most 2 pF. The tester's probe goes on tout and tref only.
+- tin is left open in mission mode. tm0 and tm1 may be left open, which
+  selects normal mode, or tied low (or both high) by the chip's logic.
+- After power-up the output needs about 5 us to settle (openpins bench).

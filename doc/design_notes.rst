@@ -76,6 +76,21 @@ the reason.
 |                         |                | the channel's DC | detector shift into the output, as the      |
 |                         |                | map to the output| design review asked (DR-8).                 |
 +-------------------------+----------------+------------------+---------------------------------------------+
+| detector's 41 GHz node  | the detector's | inner node detrf | The drawn bias bank's output put 28 fF on   |
+|                         | drain, on det  | behind a 5 kohm  | det, and the inter-block wiring would add   |
+|                         |                | feed, and the    | more (2.34).                                |
+|                         |                | same feed in     |                                             |
+|                         |                | each replica     |                                             |
+|                         |                | unit             |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
+| tester access           | vout and vref  | tout and tref,   | The tester's probe took the loop's margin   |
+|                         | read by the    | 100 kohm from    | (2.32).                                     |
+|                         | tester         | vout and vref    |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
+| mode pins               | driven by the  | weak pull-downs, | An open pin floated near mid-rail (2.33).   |
+|                         | chip's logic   | open pins select |                                             |
+|                         |                | normal mode      |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
 | model module            | model/sapdet.py| models/          | The bench, readers and records sit beside   |
 |                         |                | sapdet_model.py  | the equations in one folder.                |
 +-------------------------+----------------+------------------+---------------------------------------------+
@@ -374,9 +389,10 @@ and cancels in the drift ratio.
 2.25 Detector read against its foot creeps for 50 ns
 ----------------------------------------------------
 The envelope's start draws charge through the detector into the common
-foot, which recovers on its 1.9 kohm and 1 pF (50 ns). Read against the
-foot, the detector's shift crept from 3.155 to 3.209 mV between 20 and
-60 ns through the body effect (scratch copy at tt, 60 ns run). The replica
+foot, whose 1.9 kohm and 1 pF have a time constant of 1.9 ns. Read against
+the foot, the detector's shift still crept from 3.155 to 3.209 mV between
+20 and 60 ns (scratch copy at tt, 60 ns run), far slower than the foot's
+own time constant, and the cause of the slow part was not traced. The replica
 rides the same foot, and the shift read against vref stays within 0.5% of
 its 60 ns value from 20 ns on. The model bench reads det - vref, as the
 responsivity row does, and prints the share still moving over its last
@@ -459,6 +475,106 @@ The dark residue's row first listed its four attempts in out_of_reach as
 lines of text, which the sign-off run of 1600354 reported as missing files.
 Each attempt is now a short record in records/dark_residue, and the run of
 37573d9 prints the row as unmet and recorded as out of reach.
+
+2.31 Readout clipped inside the quoted range
+--------------------------------------------
+The model's output had no limit, and the records' transistor points are
+detector shifts read in offset mode, so nothing showed the readout's own
+range. A current drawn from det into the foot in normal mode gave a dark
+vout of 0.461 V at tt on a121243, and the output clipped from about 49 mV
+of detector shift on, while the datasheet quoted the estimate's error up to
+-10 dBm (117.7 mV of shift). The range bench (benches/range.sp) now sweeps
+that current to 6 uA and prints the largest shift that the output passes
+within 1% of its small-signal gain, taken as the chord (the reading over
+the small-signal gain times the shift), since that is the error of a power
+estimate. Its rows hold the 3 sigma low die of 30 samples at each corner to
+the detector's shift at -20 dBm there. The model bench runs the same sweep
+on the channel and holds its output at the edge of that window
+(sapdet_model.Readout.range_v). The gain of 10 is kept.
+
+2.32 Tester's meter on the loop
+-------------------------------
+The tester read vout and vref directly, so its probe card and meter loaded
+the loop. At tt the margin fell to 39.7, 42.7 and 35.4 deg (normal, offset,
+gain) with 20 pF on both pins and to 21.0, 22.6 and 18.5 deg with 100 pF,
+and a 10 Mohm meter on vref drew 45 nA through the replica. The tester now
+reads the access pins tout and tref, each 100 kohm of rppd (the test
+divider's unit) from vout and vref inside the feedback block. Above about
+8 kHz the loop sees 100 kohm in place of the probe's capacitance, and the
+loop bench runs every mode again with 200 pF and 1 Gohm on each access pin.
+The margin rose slightly with the probe on (the 100 kohm adds a little
+damping), see the loop bench's probed figures. The reading then settles on
+100 kohm and 200 pF (20 us), so the tester's waits grew to 300 and 400 us.
+
+2.33 Open mode pins
+-------------------
+tm0 and tm1 drove only the decoder's cell inputs, and nothing set their
+level, so an open pin floated near mid-rail with the normal and offset
+gates partly on. Each pin now has a long NMOS pull-down (w=0.3u l=20u, gate
+on vdd) in the test mux block, which sinks about 1 uA when the pin is
+driven high. The openpins bench ramps the supply in 50 ns with both pins
+open on one channel and driven low on a second. The open pins ride up to
+0.32 to 0.45 V with the supply through the cells' gates and are pulled
+down within about 40 ns once vdd is up. The channel then needs about 4 us
+to settle after power-up (at ss_cold the reading 1.5 to 2 us after the
+ramp was still 29 mV from its final value), so the bench runs 6 us and
+reads over its last 500 ns, and again 1 us earlier to show the settling.
+
+2.34 Bias bank's drawn output loaded the 41 GHz node
+----------------------------------------------------
+The detector's tap ratio makes the responsivity fall by about 4.4% for each
+fF on det (drift bench at ff_hot on a121243 with 0, 3, 6 and 12 fF added:
+869, 755, 658 and 507 V/W at 100 C), so the det wiring decides the margin.
+The drawn bias bank alone put 28 fF of wiring on its idet output (17.5 fF
+of it to the interleaved irep lane), and with it the input match fell from
+-15.9 to -7.7 dB at tt (s11 bench, the bias bank extracted, the rest as on
+a121243). A bank drawn with less coupling would still leave the wire from
+the bank and the 15 kohm to the detector on the node. The detector block
+now keeps its 41 GHz node detrf inside, and the port det reaches it through
+a 5 kohm rppd feed (w=0.5u l=9.5u, 30 mV at 6 uA). Each replica unit has
+the same feed, so the drops and their temperature coefficient (170 ppm/K)
+cancel in det - rep, and the replica's impedance rises by 5/8 kohm, which
+adds about 0.2% to the test gain's share (DR-18). The extracted detrf
+carries 2.46 fF of wiring against 3.25 fF on the old det, and det's own
+wiring no longer reaches the tap.
+
+The responsivity rose with it, from 1028 to about 1650 V/W at tt and from
+877 to about 1400 V/W at ff_hot, and the drift moved from 12.3% to about
+13% (drift bench, every block extracted, before the wire estimates of 2.35).
+The tap of 24 fF was kept. A smaller tap would bring the responsivity back
+and widen the range in dBm, but the higher responsivity lowers the NEP, and
+the readout's range rows hold at every corner with it (2.31).
+
+2.35 Wire loads between the blocks
+----------------------------------
+The core's schematic now carries estimated wire loads from the floorplan
+planned for the assembled core, with the detector and PTC network on the
+RF edge: 3 fF on rfn (30 um of TopMetal1 from the lines' port to the tap
+and the coupling capacitor), 2 fF on ptcn and 3 fF on ptcr (20 um each),
+and 6 fF on det (60 um of Metal2 from the bias bank and the 15 kohm to the
+feed). The benches' copy of the core in benches/probed.inc carries the
+same, which a test holds. With the lines as tuned on the drawn core, S11
+stays below -8 dB at every corner for 0 to about 8.5 fF of rfn wiring
+(-13.5, -18.7, -11.9, -8.5 and -6.4 dB at tt for 0, 3, 6, 9 and 12 fF,
+s11 bench, every block extracted), so the assembled core must keep rfn
+near the estimate or retune the lines. det wiring from 0 to 40 fF moves S11
+by under 0.02 dB behind the feed, and the responsivity by RESPONSIVITY_DET.
+
+2.36 Layout builds side by side
+-------------------------------
+Two KLayout processes that loaded the kit's SG13_dev library at the same
+moment failed inside its via_stack module, and create_cell returned None.
+The sign-off's fault builds run in copies of the project, so a lock inside
+the project would not serialise them. mk/layout.mk runs every KLayout under
+flock on /tmp/sapdet-klayout.lock, and the layout picture does the same.
+
+2.37 Schematic faults on drawn blocks
+-------------------------------------
+Two planted circuit faults patched only a schematic (the feedback string's
+bypass counts, the PTC mirror's units). Once those blocks were drawn, the
+channel simulated their extracted layouts, so the slip never reached a
+simulation, and a run of the string's fault alone showed the settling row
+passing in the fault's copy. FAULT_NOTE
 
 3. Records outside the sign-off run
 ===================================

@@ -201,3 +201,75 @@ schematics), and the corner is named.
      - low
      - The low pair is 0.30/0.33 V (README pin table, tin 0.3 to 0.5 V).
      - gain bench with 0.30/0.33 V and 0.47/0.50 V.
+   * - DR-20
+     - The readout clips inside the range that the datasheet quoted. A DC
+       sweep of a current from det into the foot in normal mode gave at tt
+       a dark vout of 0.461 V, 0.136 V at 32.8 mV of detector shift and
+       about 5 mV (clipped) from 49 mV on, and at ff_hot 0.066 V at
+       30.7 mV, where the datasheet gave the estimate's error up to
+       -10 dBm (117.7 mV). The model had no limit.
+     - high
+     - The range bench prints the largest detector shift that the output
+       passes within 1% of its small-signal gain. Rows of the project's
+       configuration hold the 3 sigma low die of 30 samples at each corner
+       to the detector's shift at -20 dBm there. The model holds its
+       output at the edge of the window that its own sweep reads, and the
+       datasheet states the input range in dBm at every corner and cuts
+       its error table there (design notes 2.31). The gain of 10 is kept.
+     - RANGE_COVER
+   * - DR-21
+     - The tester's load takes the loop's margin. With more capacitance on
+       vout and vref the loop bench gave at tt 39.7, 42.7 and 35.4 deg
+       (normal, offset, gain) at 20 pF and 21.0, 22.6 and 18.5 deg at
+       100 pF, and a 10 Mohm meter on vref drew about 45 nA through the
+       replica, which moved the stored dark reading by about 0.4 mV.
+     - high
+     - Access pins tout and tref, each 100 kohm of rppd from vout and vref
+       inside the feedback block. The pin table allows at most 200 pF and
+       at least 1 Gohm on each, and nothing but the ADC's 2 pF on vout and
+       vref. The loop bench runs every mode with and without the probe,
+       and the tester bench reads the access pins with that load (design
+       notes 2.32).
+     - PROBE_COVER
+   * - DR-22
+     - Open test pins. tm0 and tm1 drive only cell inputs, so an open pin
+       floats near mid-rail, where the normal and offset gates are partly
+       on together and the cells draw crowbar current.
+     - medium
+     - A long NMOS pull-down on each pin in the test mux, so that an open
+       pin selects normal mode (design notes 2.33).
+     - OPEN_COVER
+   * - DR-23
+     - Statements that the runs did not support: the datasheet's error
+       figures above the readout's range; its Monte Carlo without the
+       responsivity's spread over process, iref's absolute tolerance, and
+       with test_gain's systematic 0.73% taken as a 3 sigma spread; the
+       model agreement described without what is fitted; the step
+       caption's 100 nA called the -25 dBm shift (it is about 0.9 mV of
+       detector shift against 3.25 mV); the tester's waits called twice
+       the slowest settling, true only at 2 pF; a dark window of +-100 mV
+       at the 3 sigma end of 30 samples; ``make sweep-power`` called the
+       whole channel's rf bench; a 1.9 kohm and 1 pF foot called 50 ns.
+     - medium
+     - Each statement mended: the error table ends at the input range, the
+       Monte Carlo draws the process spread, iref's tolerance and the
+       normal-mode gain's spread over process, the datasheet says that the
+       detector's 41 GHz rectification ratio is fitted on a block
+       transient at the same corner and the rest predicted, the step
+       caption gives the step's detector shift, the waits are given
+       against the settling at the tester's load, the dark window is set
+       from the input range, the README describes sweep_power.sp, and
+       design notes 2.25 gives 1.9 ns.
+     - STATEMENT_COVER
+   * - DR-24
+     - No wire loads on det, rfn, ptcn and ptcr. The tap ratio makes the
+       responsivity fall by about 4.4% for each fF on det, and the drawn
+       bias bank alone then put 28 fF of wiring on det, which took the
+       input match from -15.9 to -7.7 dB at tt.
+     - high
+     - The detector's 41 GHz node stays inside its block behind a 5 kohm
+       feed, with the same feed in every replica unit. The core carries
+       estimated wire loads from the planned floorplan (3 fF on rfn, 2 fF
+       on ptcn, 3 fF on ptcr, 6 fF on det) until it is drawn whole
+       (design notes 2.34 and 2.35).
+     - WIRE_COVER

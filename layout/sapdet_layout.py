@@ -133,38 +133,50 @@ def detector():
     devices = {
         "unit":     ("nmos", {"w": "3.2u", "l": "0.5u", "ng": "2"}),
         "tap":      ("cmim", {"w": "4u",   "l": "4u"}),
+        "feed":     ("rppd", {"w": "0.5u", "l": "9.5u", "b": "0"}),
         "foot_res": ("rppd", {"w": "2u",   "l": "15u"}),
         "foot_cap": ("cmim", {"w": "26u",  "l": "26u"}),
     }
 
-    # The detector sits in the middle of the row, with a dummy tied to vss at
-    # each end. Its tap sits right above it, with four replica taps either side.
-    row      = ["dummy"] + ["rep"] * 4 + ["det"] + ["rep"] * 4 + ["dummy"]
-    rep_taps = [-24.0, -18.0, -12.0, -6.0, 6.0, 12.0, 18.0, 24.0]
+    # One column per unit, with the feed standing on the drain and the tap
+    # lying over the feed. The detector's column sits in the middle of the
+    # row, four replica columns either side and a dummy tied to vss at each end.
+    row = ["dummy"] + ["rep"] * 4 + ["det"] + ["rep"] * 4 + ["dummy"]
 
-    unit_pitch = 3.0
-    rep_y      = 3.0        # Metal2 rep bus over the gate contacts
-    stack_y    = 4.4        # det, rep and vss climbs to the tap row
-    tap_y      = 6.0        # MIM bottom of the tap row
+    # The pitch is the tap plus the TopMetal1 space between two replica plates.
+    # The detector's column gets 1 um more on each side, which keeps the vss
+    # plates of its neighbours off its own bottom plate. The stack from each
+    # inner node stays low enough to clear the vss plates on Metal5 and high
+    # enough to clear the foot strap on TopMetal1.
+    unit_pitch = 6.0
+    det_gap    = 1.0
+    stack_dx   = 1.0        # inner node's via stack, right of the drain
+    stack_y    = 2.4
+    feed_y     = 3.1        # bottom of the feed bodies
+    tap_y      = 3.6        # MIM bottom of the tap row
+    det_top    = 1.5        # det riser above the feed's outer end
     foot_y     = -1.0       # Metal2 foot bus under the sources
     ptap_y     = -2.6       # substrate tap strip
     cap_y      = -29.0      # MIM bottom of the foot cap
     res_x      = 15.0       # foot resistor, right of the foot cap
     res_y      = -19.0
     vss_x      = 17.8       # Metal1 return from the resistor's low end
-    rep_drop_x = 12.0       # TopMetal1 drop from each replica tap group
     foot_drops = [-9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0]
-    tap_plate  = tap_y - MIM_MARGIN + 0.1
+    tap_size   = float(devices["tap"][1]["w"][:-1])
+    plate      = (tap_y - MIM_MARGIN, tap_y + tap_size + MIM_MARGIN)
 
     # unit row, placed by the centre of each unit's middle stripe
     probe = place(*devices["unit"], 0, 0)
     middle = shapes_of(probe, "Metal1")[1].center().x
     probe.delete()
 
-    sources = []
     centre = (len(row) - 1) / 2
-    for slot, role in enumerate(row):
-        x = (slot - centre) * unit_pitch
+    columns = [(slot - centre) * unit_pitch + det_gap * ((slot > centre) - (slot < centre))
+               for slot in range(len(row))]
+
+    sources = []
+    rep_ends = []
+    for x, role in zip(columns, row):
         unit = place(*devices["unit"], x - middle, 0)
         stripes = shapes_of(unit, "Metal1")
         gates = shapes_of(unit, "GatPoly")
@@ -178,7 +190,7 @@ def detector():
             for stripe in stripes:
                 rect("Metal1", stripe.left, ptap_y + 0.5, stripe.right, active.bottom)
             riser("Metal1", x, gate_y, stack_y, 0.3, "Metal5")
-            riser("Metal5", x, stack_y, tap_plate, 1.0)
+            riser("Metal5", x, stack_y, plate[0] + 1.0, 1.0)
             continue
 
         # drains up into the gate bar, sources down to the foot bus
@@ -189,44 +201,55 @@ def detector():
             via(stripe.center().x, foot_y, "Metal1", "Metal2")
             sources.append(stripe.center().x)
 
-        # The det riser crosses the rep bus on Metal1 and climbs to its tap's
-        # bottom plate, so the RF node never leaves the unit's own column.
+        # Inner node. The feed's inner end sits on the drain, and the stack
+        # beside it climbs to the tap, the bottom plate for the detector and
+        # the top plate for a replica. detrf never leaves its column.
+        feed = place(*devices["feed"], x - 0.25, feed_y)
+        ends = sorted(shapes_of(feed, "Metal1"), key=lambda box: box.bottom)
+        inner, outer = ends[0], ends[-1]
+        rect("Metal1", inner.left, gate_y, inner.right, inner.top)
+        rect("Metal1", x, gate_y - 0.18, x + stack_dx + PAD / 2, stack_y + PAD / 2)
+        place(*devices["tap"], x - tap_size / 2, tap_y)
         if role == "det":
-            riser("Metal1", x, gate_y, stack_y, 0.3, "Metal5", pad=1.0)
-            riser("Metal5", x, stack_y, tap_plate, 1.0)
-            label("Metal1", "det", x, rep_y + 0.6)
+            via(x + stack_dx, stack_y, "Metal1", "Metal5")
+            rect("Metal5", x + stack_dx - PAD / 2, stack_y, x + stack_dx + PAD / 2, plate[0] + 0.1)
+            label("Metal1", "detrf", x, gate_y)
+            label("TopMetal1", "rfn", x, tap_y + tap_size / 2)
         else:
-            riser("Metal1", x, gate_y, rep_y, 0.3, "Metal2")
+            via(x + stack_dx, stack_y, "Metal1", "TopMetal1")
+            rect("TopMetal1", x + stack_dx - TOP_PAD / 2, stack_y, x + stack_dx + TOP_PAD / 2, tap_y + 1.0)
+            label("Metal1", "rep%d" % (len(rep_ends) + 1), x, gate_y)
 
-    # substrate strip, wide enough to reach the resistor's return
-    row_left = -centre * unit_pitch - 1.5
-    place("ptap1", {"w": um(vss_x + 0.5 - row_left), "l": "1u"}, row_left, ptap_y)
+        # outer end, det straight up and rep to the bus over the row
+        outer_x, outer_y = outer.center().x, outer.center().y
+        via(outer_x, outer_y, "Metal1", "Metal2")
+        if role == "det":
+            riser("Metal2", outer_x, outer_y, outer_y + det_top, 0.3)
+            label("Metal2", "det", outer_x, outer_y + det_top - 0.2)
+        else:
+            via(outer_x, outer_y, "Metal2", "Metal3")
+            rep_ends.append((outer_x, outer_y))
+
+    # substrate strip under the whole row
+    row_left = columns[0] - 1.5
+    row_right = max(columns[-1] + 1.5, vss_x + 0.5)
+    place("ptap1", {"w": um(row_right - row_left), "l": "1u"}, row_left, ptap_y)
     label("Metal1", "vss", 0, ptap_y + 0.5)
 
-    # tap row
-    tap_size = float(devices["tap"][1]["w"][:-1])
-    place(*devices["tap"], -tap_size / 2, tap_y)
-    for x in rep_taps:
-        place(*devices["tap"], x - tap_size / 2, tap_y)
-    label("TopMetal1", "rfn", 0, tap_y + tap_size / 2)
-
-    # Each half joins its bottom plates on Metal5 (vss) and its top plates on
-    # TopMetal1 (rep). The halves stay apart around the detector's tap.
-    rep_bus = (min(sources) - 0.2, max(sources) + 0.2)
-    track("Metal2", *rep_bus, rep_y, PAD)
-    label("Metal2", "rep", rep_bus[0] + 0.3, rep_y)
-    inner = min(abs(x) for x in rep_taps) - tap_size / 2
-    outer = max(abs(x) for x in rep_taps) + tap_size / 2
+    # Replica bottom plates joined on Metal5 (vss) out to the dummies, one
+    # half each side. The halves stay apart around the detector's plate.
     for side in (-1, 1):
-        rect("Metal5", side * (inner - MIM_MARGIN), tap_y - MIM_MARGIN,
-             side * (outer + MIM_MARGIN), tap_y + tap_size + MIM_MARGIN)
-        rect("TopMetal1", side * (inner + 0.11), tap_y + 0.11,
-             side * (outer - 0.11), tap_y + tap_size - 0.11)
-        riser("Metal2", side * rep_drop_x, rep_y, stack_y, PAD, "TopMetal1")
-        riser("TopMetal1", side * rep_drop_x, stack_y, tap_y + 1.0, TOP_PAD)
+        rect("Metal5", side * (unit_pitch + det_gap - tap_size / 2 - MIM_MARGIN), plate[0],
+             side * (columns[-1] + 0.5), plate[1])
+
+    # rep bus over the feeds' outer ends, crossing the det riser on Metal3
+    bus_y = rep_ends[0][1]
+    track("Metal3", rep_ends[0][0] - PAD / 2, rep_ends[-1][0] + PAD / 2, bus_y, PAD)
+    label("Metal3", "rep", rep_ends[0][0], bus_y)
 
     # foot bus
-    track("Metal2", min(sources) - 0.2, res_x + 1.2, foot_y, 0.5)
+    track("Metal2", min(sources) - 0.2, max(max(sources) + 0.2, res_x + 1.2), foot_y, 0.5)
+    label("Metal2", "foot", min(sources), foot_y)
     for x in foot_drops:
         via(x, foot_y, "Metal2", "TopMetal1")
 
@@ -238,7 +261,7 @@ def detector():
 
     # bottom plate to the substrate strip at both ends of the row
     for side in (-1, 1):
-        x = side * centre * unit_pitch
+        x = side * columns[-1]
         via(x, ptap_y + 0.5, "Metal1", "Metal5")
         rect("Metal5", x + side * PAD / 2, ptap_y + 0.5 + PAD / 2, side * (cap_size / 2 - 0.6), cap_top + 0.3)
 
@@ -353,8 +376,10 @@ def testmux():
            ("xntin", 26.0), ("ptap1", 31.5), ("xpdet", 35.5), ("xprep", 37.5),
            ("xptap", 39.5), ("xptin", 41.5), ("ntap1", 45.0)]
     isolation_at = (16.0, mos_y - 7.5)
+    pull_downs   = [("tm0", 50.0), ("tm1", 78.0)]
     ports        = {"rep", "tin", "inp", "sel_det", "sel_det_b", "sel_rep",
-                    "sel_rep_b", "sel_tap", "sel_tap_b", "vdd", "vss"}
+                    "sel_rep_b", "sel_tap", "sel_tap_b", "tm0", "tm1", "vdd", "vss"}
+    track_y.update({net: mos_y - 1.5 - track_pitch * len(lower) for net, _ in pull_downs})
 
     drops = {}
 
@@ -413,6 +438,19 @@ def testmux():
     # inside every large well, and the tap's own nBuLay must lie within it to
     # avoid a notch (NBL.a).
     rect("NWell", 35.19, mos_y - 0.31, 47.5, mos_y + 5.31)
+
+    # Mode pin pull-downs right of the well, drain on the left stripe and
+    # source on the right. The tap strip above keeps the long channel within
+    # reach of a substrate tie (LU.b) and leaves room for the drain's drop.
+    for pin, x in pull_downs:
+        place("nmos", {"w": "0.3u", "l": "20u", "ng": "1"}, x, mos_y)
+        drop(pin, x + 0.15, mos_y + 0.2, 0.16)
+        gate_contact(x + 0.7, x + 1.3, mos_y, -1, [x + 1.0], 0.50, bar=(0.18, 0.65))
+        rect("Metal1", x + 0.87, mos_y - 0.63, x + 1.13, mos_y - 0.37)
+        drop("vdd", x + 1.0, mos_y - 0.5)
+        place("ptap1", {"w": "19.4u", "l": "1u"}, x + 1.5, mos_y + 1.2)
+        rect("Metal1", x + 20.45, mos_y + 0.2, x + 20.61, mos_y + 1.6)
+        drop("vss", x + 8.0, mos_y + 2.1)
 
     # isolation resistor, det on the right end
     x, y = isolation_at
@@ -679,6 +717,232 @@ def opamp():
     rect("TopMetal1", x_z - TOP_PAD / 2, y_cc + l_cc - 1.0, x_z + TOP_PAD / 2, y_foot + TOP_PAD / 2)
 
 # ------------------------------------------------------------------------------
+# Feedback string and tester access resistors
+# ------------------------------------------------------------------------------
+
+
+def feedback():
+    unit   = {"w": "0.5u", "l": "90u",    "b": "0"}
+    bypass = {"w": "9u",   "l": "9u"}
+    access = {"w": "1u",   "l": "37.86u", "b": "9"}
+
+    # R1's unit sits in the middle of R2's nine, with a dummy tied to vss at
+    # each end.
+    row = ["dummy", "r2", "r2", "r2", "r2", "r1", "r2", "r2", "r2", "r2", "r2", "dummy"]
+
+    unit_pitch = 2.0
+    length     = 90.0
+    bottom_y   = -0.28      # contact centres of the rhigh units
+    top_y      = length + 0.28
+    track_y    = {"out": -1.6, "ref": -2.4, "fb": length + 1.6}
+    tap_y      = -5.0
+    access_x   = -14.0      # tester access column, out below and ref above
+    access_y   = {"out": 0.0, "ref": 46.0}
+    pins       = {"out": "tout", "ref": "tref"}
+    return_x   = access_x - 1.0
+    column_x   = 27.0       # MIM corner of the capacitor column
+    bypass_y   = 1.0        # MIM corner of the bypass across R2
+    string_y   = 15.0       # MIM corner of the lowest of the six across R1
+    mim_pitch  = 11.0
+    mim        = float(bypass["w"][:-1])
+
+    def centre(slot):
+        return slot * unit_pitch + 0.25
+
+    def join(first, y):
+        rect("Metal1", first * unit_pitch + 0.02, y - 0.13, (first + 1) * unit_pitch + 0.48, y + 0.13)
+
+    def drop(net, x, y):
+        riser("Metal1", x, y, track_y[net], 0.3, "Metal2")
+
+    # resistor row
+    for slot in range(len(row)):
+        place("rhigh", unit, slot * unit_pitch, 0.0)
+
+    # R2 snakes from out at slot 1 to fb at slot 10, and hops over R1 on
+    # Metal2 at the bottom between slots 4 and 6.
+    drop("out", centre(1), bottom_y)
+    for first in (1, 3, 6, 8):
+        join(first, top_y)
+    for first in (2, 7, 9):
+        join(first, bottom_y)
+    for slot in (4, 6):
+        via(centre(slot), bottom_y, "Metal1", "Metal2")
+    track("Metal2", centre(4), centre(6), bottom_y, PAD)
+    drop("fb", centre(10), top_y)
+
+    # R1, fb at the top and ref at the bottom
+    drop("fb", centre(5), top_y)
+    drop("ref", centre(5), bottom_y)
+
+    # substrate strip under the whole block
+    tap_left = return_x - 1.0
+    tap_right = len(row) * unit_pitch + 1.0
+    place("ptap1", {"w": um(tap_right - tap_left), "l": "1u"}, tap_left, tap_y)
+    label("Metal1", "vss", tap_left + 1.0, tap_y + 0.5)
+
+    # dummies, both ends strapped down to the strip on the outer side
+    for slot, side in ((0, -1), (len(row) - 1, 1)):
+        x = slot * unit_pitch
+        outer = x + 0.25 + side * 1.2
+        for y in (bottom_y, top_y):
+            rect("Metal1", min(outer, x + 0.02), y - 0.13, max(outer, x + 0.48), y + 0.13)
+        rect("Metal1", outer - 0.15, tap_y + 0.5, outer + 0.15, top_y + 0.13)
+
+    # tester access, plus end to its net and minus end to the pin
+    for net, y in access_y.items():
+        place("rppd", access, access_x, y)
+        label("Metal1", pins[net], access_x + 11.12, y - 0.33)
+    drop("out", access_x + 0.5, -0.28)
+
+    # the upper unit's ref end returns down the left side on Metal2
+    ref_end = access_y["ref"] - 0.28
+    via(access_x + 0.5, ref_end, "Metal1", "Metal2")
+    track("Metal2", return_x, access_x + 0.5, ref_end, PAD)
+    rect("Metal2", return_x - PAD / 2, track_y["ref"], return_x + PAD / 2, ref_end)
+
+    # Bypass column. The lowest cap sits across R2 (top plate on out), the
+    # six above it across R1 (top plates on fb, bottom plates on ref).
+    for index in range(6):
+        place("cmim", bypass, column_x, string_y + index * mim_pitch)
+    place("cmim", bypass, column_x, bypass_y)
+    string_top = string_y + 5 * mim_pitch + mim
+
+    # ref plate, and its strap down the right side past the R2 cap
+    plate_left, plate_right = column_x - MIM_MARGIN, column_x + mim + MIM_MARGIN
+    strap_x = plate_right + 1.2
+    rect("Metal5", plate_left, string_y - MIM_MARGIN, strap_x + 0.4, string_top + MIM_MARGIN)
+    rect("Metal5", strap_x - 0.4, track_y["ref"] - 0.4, strap_x + 0.4, string_y)
+    via(strap_x, track_y["ref"], "Metal2", "Metal5")
+
+    # fb top plates, joined to the R2 cap's bottom plate through one TopVia1
+    # in the gap and carried up to the fb track
+    link_y = bypass_y + mim + 2.6
+    rect("TopMetal1", column_x + 0.09, link_y - TOP_PAD / 2, column_x + mim - 0.09, string_top - 0.09)
+    rect("Metal5", plate_left, bypass_y + mim, plate_right, link_y + 0.7)
+    via(column_x + 1.0, link_y, "Metal5", "TopMetal1")
+    fb_x = column_x + 1.0
+    rect("TopMetal1", fb_x - TOP_PAD / 2, string_top - 1.0, fb_x + TOP_PAD / 2, track_y["fb"] + TOP_PAD / 2)
+    via(fb_x, track_y["fb"], "Metal2", "TopMetal1")
+
+    # out top plate down to the out track
+    out_x = column_x + 1.0
+    rect("TopMetal1", out_x - TOP_PAD / 2, track_y["out"] - TOP_PAD / 2, out_x + TOP_PAD / 2, bypass_y + 1.0)
+    via(out_x, track_y["out"], "Metal2", "TopMetal1")
+
+    # tracks and port labels
+    track("Metal2", access_x + 0.3, out_x, track_y["out"], PAD)
+    track("Metal2", return_x - PAD / 2, strap_x, track_y["ref"], PAD)
+    track("Metal2", centre(5), fb_x, track_y["fb"], PAD)
+    for net in ("out", "ref", "fb"):
+        label("Metal2", net, centre(5) + 1.0, track_y[net])
+
+# ------------------------------------------------------------------------------
+# PMOS mirror bank
+# ------------------------------------------------------------------------------
+
+
+def bias():
+    # One letter for each drain stripe and the two fingers either side of it,
+    # rows from the bottom: r reference, d detector, e replica, p PTC. The
+    # detector sits among the replica and the reference among the PTC units.
+    rows = [
+        "pppprpp" "eeedeeee" "rpppppp",
+        "pprppp" "eeeeedeeeee" "pppppp",
+        "ppppppp" "eeeedeee" "rprpppp",
+    ]
+    nets = {"r": "pbias", "d": "idet", "e": "irep", "p": "iptc"}
+
+    finger_w  = 2.0
+    length    = 1.0
+    row_pitch = 4.8
+    tap_y     = -1.9        # ntap strip under each row
+    track_y   = {"iptc": 0.3, "irep": 1.0, "idet": 1.7}     # Metal2 over the active
+    widest    = max(len(letters) for letters in rows)
+    edge      = (widest + 1) * (length + 0.38) + 0.15        # widest row's active, each side
+    vdd_x     = -edge - 0.8
+    lane_x    = {net: edge + 1.0 + 0.9 * i for i, net in enumerate(["pbias", "idet", "irep", "iptc"])}
+
+    drains = {letter: [] for letter in nets}
+    tracks = {}
+    straps = []
+    for index, letters in enumerate(rows):
+        y = index * row_pitch
+        fingers = 2 * len(letters) + 2
+        params = {"w": um(finger_w * fingers), "l": um(length), "ng": str(fingers)}
+
+        # row centred on its middle stripe, one dummy finger at each end
+        probe = place("pmos", params, 0, y)
+        middle = shapes_of(probe, "Metal1")[len(letters) + 1].center().x
+        probe.delete()
+        device = place("pmos", params, -middle, y)
+        stripes = shapes_of(device, "Metal1")
+        gates = shapes_of(device, "GatPoly")
+        active = shapes_of(device, "Activ")[0]
+
+        place("ntap1", {"w": um(2 * edge + 0.7), "l": "1u"}, vdd_x - 0.5, y + tap_y)
+        tap_top = y + tap_y + 0.5
+
+        # active gates to the pbias strap above the row and on to its lane
+        strap_y = gate_contact(gates[1].left, gates[-2].right, active.top, 1,
+                               [gate.center().x for gate in gates[1:-1]], 0.40, strap=(0.26, 0.62))
+        rect("Metal1", gates[-2].right, strap_y - 0.18, lane_x["pbias"], strap_y + 0.18)
+        via(lane_x["pbias"], strap_y, "Metal1", "Metal3")
+        straps.append(strap_y)
+
+        # dummy gates contacted below the row and tied to the sources beside them
+        for gate, outer, inner in ((gates[0], stripes[0], stripes[1]),
+                                   (gates[-1], stripes[-1], stripes[-2])):
+            gate_contact(gate.left, gate.right, active.bottom, -1, [gate.center().x], 0.40)
+            rect("Metal1", min(outer.left, inner.left), active.bottom - 0.62,
+                 max(outer.right, inner.right), active.bottom - 0.26)
+
+        # sources down to the ntap strip
+        for stripe in stripes[1::2] + [stripes[0], stripes[-1]]:
+            rect("Metal1", stripe.left, tap_top, stripe.right, active.bottom)
+
+        # drains to their Metal2 track, the reference's up into the strap
+        for letter, stripe in zip(letters, stripes[2:-1:2]):
+            x = stripe.center().x
+            drains[letter].append((x, y))
+            net = nets[letter]
+            if net == "pbias":
+                rect("Metal1", stripe.left, active.top, stripe.right, strap_y)
+                continue
+            via(x, y + track_y[net], "Metal1", "Metal2")
+            tracks.setdefault((net, y + track_y[net]), []).append(x)
+
+    # Every device's centroid must fall on the bank's centre, so that a
+    # gradient moves all four alike.
+    centre_y = (len(rows) - 1) * row_pitch / 2
+    for letter, points in drains.items():
+        x = sum(point[0] for point in points) / len(points)
+        y = sum(point[1] for point in points) / len(points)
+        if abs(x) > 1e-6 or abs(y - centre_y) > 1e-6:
+            sys.stderr.write(f"sapdet_layout.py: bias centroid of {nets[letter]} at ({x:g}, {y:g})\n")
+            sys.exit(1)
+
+    # tracks out to the Metal3 lanes
+    for (net, y), places in tracks.items():
+        track("Metal2", min(places) - 0.2, lane_x[net], y, PAD)
+        via(lane_x[net], y, "Metal2", "Metal3")
+    for net, x in lane_x.items():
+        ends = straps if net == "pbias" else [y for (name, y) in tracks if name == net]
+        riser("Metal3", x, min(ends) - 0.2, max(ends) + 0.2, PAD)
+        label("Metal3", net, x, (min(ends) + max(ends)) / 2)
+
+    # vdd spine joining the ntap strips, one well over the bank
+    top_y = (len(rows) - 1) * row_pitch
+    rect("Metal1", vdd_x - 0.25, tap_y + 0.2, vdd_x + 0.25, top_y + tap_y + 0.8)
+    label("Metal1", "vdd", vdd_x, tap_y + 0.5)
+    well_bottom = tap_y - 0.5
+    rect("NWell", vdd_x - 1.0, well_bottom, edge + 0.7, top_y + 2.0 + 1.1)
+
+    # substrate ties to vss under the well
+    place("ptap1", {"w": um(lane_x["iptc"] + 0.5 - vdd_x + 1.0), "l": "1u"}, vdd_x - 1.0, well_bottom - 1.6)
+    label("Metal1", "vss", 0, well_bottom - 1.1)
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -687,6 +951,8 @@ BLOCKS = {
     "sapdet_ptc":      ptc,
     "sapdet_testmux":  testmux,
     "sapdet_opamp":    opamp,
+    "sapdet_feedback": feedback,
+    "sapdet_bias":     bias,
 }
 
 # KLayout exits with 0 after sys.exit("message"), so the message is written

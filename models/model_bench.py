@@ -17,20 +17,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from readings import (agreement_pct, diode_from_curve, interpolate_output, phasor, read_figures,
-                      read_wrdata, rectification_ratio)
+from readings import (agreement_pct, diode_from_curve, input_range, interpolate_output, phasor,
+                      read_figures, read_wrdata, rectification_ratio)
 from sapdet_model import Channel, Network, Readout, dbm_to_watt
 
 ROOT = Path(__file__).resolve().parents[1]
 
 POWERS_DBM     = (-25.0, -35.0)
 INJECT         = (0.0, 0.3e-6, 0.6e-6, 0.9e-6)
+RANGE_SWEEP    = (6e-6, 25e-9)
 SWEEP_LOW      = 0.25
 SWEEP_HIGH     = 0.4
 SWEEP_STEP     = 0.005
 RECTIFY_SOURCE = 0.01
 NOISE_BAND     = (100.0, 10e3)
-PROBES         = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "foot": "xdut.xcore.xdet.foot"}
+PROBES         = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "detrf": "xdut.xcore.xdet.detrf",
+                  "foot": "xdut.xcore.xdet.foot"}
 
 
 # ------------------------------------------------------------------------------
@@ -70,17 +72,17 @@ def echo_phasor(name, expression):
 
 def network_deck():
     """The channel dark in normal mode: operating point, 41 GHz network,
-    output noise, supply gain and the readout's DC map of detector shift to
-    output."""
+    output noise, supply gain, the readout's DC map of detector shift to
+    output, and the sweep that gives the readout's input range."""
     device = {"ptc": f"v({PROBES['ptc']})",
-              "det": f"v({PROBES['det']})-v({PROBES['foot']})"}
+              "det": f"v({PROBES['detrf']})-v({PROBES['foot']})"}
     body = pins("normal") + f"""
 .param inject=0
 vrf    rfs   0     dc 0 ac 0
 rrf    rfs   rfin  50
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 iptc   0     {PROBES['ptc']}  dc 0 ac 0
-idet   {PROBES['foot']} {PROBES['det']}  dc 0 ac 0
+idet   {PROBES['foot']} {PROBES['detrf']}  dc 0 ac 0
 iread  {PROBES['det']} {PROBES['foot']}  dc {{inject}}
 
 .control
@@ -106,6 +108,10 @@ op
         body += f"alterparam inject={current}\nreset\nop\n"
         body += echo(f"map_shift{index}", f"v({PROBES['det']})-v({PROBES['foot']})")
         body += echo(f"map_output{index}", "v(vout)-v(vref)")
+    body += f"alterparam inject=0\nreset\ndc iread 0 {RANGE_SWEEP[0]:g} {RANGE_SWEEP[1]:g}\n"
+    body += f"let range_detector = v({PROBES['det']})-v({PROBES['foot']})\n"
+    body += "let range_readout = v(vout)-v(vref)\n"
+    body += "wrdata range_detector.txt range_detector\nwrdata range_readout.txt range_readout\n"
     body += ".endc\n"
     return deck("sapdet model network", body)
 
@@ -137,7 +143,9 @@ op
 def device_deck(op, bias):
     """Detector and PTC blocks swept about their operating points, the
     detector's foot held where the channel puts it, and a second detector
-    block on its held currents with the replica's current stepped by 2%."""
+    block on its held currents with the replica's current stepped by 2%.
+    The detector's curve is written against its inner node detrf, behind
+    the 5 kohm feed, because that is where the 41 GHz swing acts."""
     body = f"""
 .param repstep=0
 rrfn   rfn   0     1g
@@ -159,6 +167,8 @@ xp     ptcrf ptcn ptcr 0  sapdet_ptc
 .control
 set num_threads=1
 dc vdet {op['op_det'] - SWEEP_LOW} {op['op_det'] + SWEEP_HIGH} {SWEEP_STEP}
+let inner = v(xd.detrf)
+setscale inner
 wrdata detector_curve.txt -i(vdet)
 dc vptc {op['op_ptc'] - SWEEP_LOW} {op['op_ptc'] + SWEEP_HIGH} {SWEEP_STEP}
 wrdata ptc_curve.txt -i(vptc)
@@ -184,7 +194,7 @@ xd     rfn det rep 0     sapdet_detector
 .control
 set num_threads=1
 ac lin 1 41g 41g
-""" + echo("block_swing", "mag(v(det)-v(xd.foot))") + f"""
+""" + echo("block_swing", "mag(v(xd.detrf)-v(xd.foot))") + f"""
 option method=trap
 save v(det) v(rep)
 tran 1p 12n 0 1.2p
@@ -223,7 +233,7 @@ def transient_deck(power_dbm, reltol=None):
     """The channel at 41 GHz in offset mode, where the detector node is free
     of the amplifier's input and settles within 20 ns. The shift is read
     against the replica, which rides the common foot with the detector while
-    the foot's 50 ns bypass recovers from the envelope's start. With
+    the foot creeps for some 50 ns after the envelope's start. With
     power_dbm None the source stays dark, and the run gives the baseline
     that the dark channel drifts by over the same windows."""
     power = 0.0 if power_dbm is None else float(dbm_to_watt(power_dbm))
@@ -285,9 +295,10 @@ def channel_from(figures, temp_c):
     rep_step = 0.02 * bias["bias_rep"]
     r_replica = (devices["rep_v1"] - devices["rep_v0"]) / rep_step
     r_foot = (devices["foot_v1"] - devices["foot_v0"]) / rep_step
+    window = input_range(figures["range_detector"][1], figures["range_readout"][1])
     amplifier = Readout(open_loop=readout["open_loop"], feedback=readout["string_feedback"],
                         r_string=0.3 / readout["string_current"], r_replica=r_replica,
-                        r_foot=r_foot)
+                        r_foot=r_foot, range_v=window)
     return Channel(network=Network(swing=swing, impedance=impedance), ptc=ptc, detector=detector,
                    readout=amplifier, supply_gain=network["supply_gain"],
                    noise_density=network["noise_density"], noise_total=network["noise_total"],
@@ -326,7 +337,7 @@ READINGS = {
     "rectification": ["block_swing", "block_fall", "block_creep"],
     "dark":          ["tran_shift", "tran_creep"],
 }
-CURVES = ("detector_curve", "ptc_curve")
+CURVES = ("detector_curve", "ptc_curve", "range_detector", "range_readout")
 
 
 def transient_name(power_dbm):
@@ -395,6 +406,7 @@ def evaluate(figures, temp_c):
         "responsivity_vpw":   channel.responsivity(power25),
         "drift_pct":          channel.drift_pct(power25),
         "gain":               channel.readout.gain(),
+        "range_mv":           1e3 * channel.readout.range_v,
         "nep_pw":             1e12 * channel.nep(power25),
         "ptc_current_ua":     1e6 * channel.ptc.current,
         "ptc_slope_mv":       1e3 * channel.ptc.slope(temp_c),

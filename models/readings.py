@@ -105,6 +105,37 @@ def interpolate_output(shifts, outputs, shift):
     return float(np.polyval(np.polyfit(shifts, outputs, 2), shift))
 
 
+def input_range(detector, readout, limit=0.01):
+    """Largest detector shift that the readout passes within limit of its
+    small-signal gain, from a DC sweep that moves the detector down.
+
+    detector and readout are the sweep's det - foot and vout - vref. The
+    chord gain at each point is held against the gain of the first step,
+    and the first crossing of the limit is interpolated.
+    """
+    detector = np.asarray(detector, dtype=float)
+    readout = np.asarray(readout, dtype=float)
+    if detector.shape != readout.shape or detector.size < 3:
+        raise ValueError("a range sweep needs three or more points of both readings")
+    if not np.all(np.isfinite(detector)) or not np.all(np.isfinite(readout)):
+        raise ValueError("the range sweep holds a value that is not finite")
+    shift = detector[0] - detector
+    change = readout[0] - readout
+    if np.any(np.diff(shift) <= 0):
+        raise ValueError("the detector must fall at every step of the sweep")
+    small = change[1] / shift[1]
+    if not small > 0:
+        raise ValueError("the readout must fall with the detector")
+    error = np.abs(change[1:] / (small * shift[1:]) - 1.0)
+    outside = np.flatnonzero(error > limit)
+    if outside.size == 0:
+        raise ValueError("the readout stays within the limit over the whole sweep")
+    k = outside[0] + 1
+    before = 0.0 if k == 1 else error[k - 2]
+    fraction = (limit - before) / (error[k - 1] - before)
+    return float(shift[k - 1] + fraction * (shift[k] - shift[k - 1]))
+
+
 def agreement_pct(model, transistor):
     """Signed error of the model against the transistors, in percent."""
     if transistor == 0 or not np.isfinite(model) or not np.isfinite(transistor):

@@ -42,7 +42,38 @@ def load_points(folder):
 # Records
 # ------------------------------------------------------------------------------
 
+def input_range_dbm(points, range_v):
+    """Available power at which the detector's shift reaches the readout's
+    range, from the transistor points' responsivity at each power, with log
+    shift interpolated against dBm."""
+    powers = sorted(points)
+    shifts = np.array([points[p] * float(dbm_to_watt(p)) for p in powers])
+    if len(powers) < 2 or np.any(np.diff(shifts) <= 0):
+        raise ValueError("the points' shifts must rise with power")
+    if not shifts[0] < range_v <= shifts[-1]:
+        raise ValueError(f"a range of {1e3 * range_v:.3g} mV lies outside the points")
+    return float(np.interp(np.log(range_v), np.log(shifts), powers))
+
+
+def parse_ranges(pairs):
+    """CORNER=NOMINAL/LOW in mV, as given on the command line."""
+    ranges = {}
+    for pair in pairs:
+        try:
+            corner, values = pair.split("=")
+            nominal, low = (float(value) for value in values.split("/"))
+        except ValueError:
+            raise ValueError(f"not CORNER=NOMINAL/LOW: {pair!r}") from None
+        if not 0 < low <= nominal:
+            raise ValueError(f"the low range must be positive and at most the nominal: {pair!r}")
+        ranges[corner] = (1e-3 * nominal, 1e-3 * low)
+    return ranges
+
+
 def power_record(channel, points):
+    """Responsivity and the estimate's error against power at 27 C. Past
+    the readout's input range the output is held at the window's edge, and
+    the row says so."""
     rows = []
     for power in SWEEP_DBM:
         watts = float(dbm_to_watt(power))
@@ -50,10 +81,11 @@ def power_record(channel, points):
             model = channel.responsivity(watts)
             error = 100 * channel.estimate_error(watts, calibration=(float(dbm_to_watt(CALIBRATION[0])),
                                                                      CALIBRATION[1]))
+            inside = int(channel.in_range(watts))
         except ValueError as problem:
             print(f"records: {power:g} dBm: model failed: {problem}", file=sys.stderr)
-            model, error = float("nan"), float("nan")
-        rows.append((power, model, points.get(power, ""), error))
+            model, error, inside = float("nan"), float("nan"), ""
+        rows.append((power, model, points.get(power, ""), error, inside))
     return rows
 
 
@@ -71,7 +103,10 @@ def budget(channel, sigmas, rng):
     """Monte Carlo of the power estimate's error at -25 dBm over 0 to 100 C.
 
     Each die draws its dark residue at 100 C (input-referred, after the
-    27 C reading) and its readout gain error. The residue grows in
+    27 C reading), its normal-mode gain against the nominal gain that the
+    chip divides by, its responsivity at 27 C against the stored one
+    (process), and its reference current's error, which moves the
+    responsivity by reference_slope times as much. The residue grows in
     proportion to the step from 27 C, as a current-ratio error's
     n V_T ln(ratio) does. Supply ripple enters at its stated amplitude
     with a random phase, and the output's noise over 100 Hz to 10 kHz as a
@@ -83,6 +118,9 @@ def budget(channel, sigmas, rng):
     gain = rng.normal(0.0, sigmas["gain"], SAMPLES)
     ripple = sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES))
     noise = rng.normal(0.0, channel.noise_total, SAMPLES)
+    process = rng.normal(0.0, sigmas.get("process", 0.0), SAMPLES)
+    reference = rng.normal(0.0, sigmas.get("reference", 0.0), SAMPLES)
+    factor = (1.0 + process) * (1.0 + sigmas.get("reference_slope", 0.0) * reference)
     rows = []
     for temp in TEMPS_C:
         drift = channel.estimate_error(watts, temp, calibration=calibration)
@@ -90,6 +128,7 @@ def budget(channel, sigmas, rng):
         errors = channel.estimate_error(watts, temp, calibration=calibration,
                                         offset_v=share * residue, gain_error=gain, ripple_v=ripple,
                                         noise_v=noise)
+        errors = (1.0 + errors) * factor - 1.0
         rows.append((temp, 100 * drift, 100 * errors.mean(), 100 * errors.std(),
                      100 * np.percentile(np.abs(errors), 99.73)))
     return rows
@@ -106,11 +145,21 @@ def write_csv(path, header, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", required=True, help="model bench runs, one folder a corner")
-    parser.add_argument("--points", required=True, help="run folder of the power points at tt")
+    parser.add_argument("--points", required=True,
+                        help="power points' folder with one run folder a corner, tt among them")
+    parser.add_argument("--range-mv", action="append", required=True,
+                        help="CORNER=NOMINAL/LOW, the range bench's nominal and 3 sigma low figures")
     parser.add_argument("--out", required=True)
     parser.add_argument("--residue-mean-uv", type=float, required=True, help="dark residue, mean")
     parser.add_argument("--residue-uv", type=float, required=True, help="dark residue, 1 sigma")
-    parser.add_argument("--gain-pct", type=float, required=True, help="readout gain error, 1 sigma")
+    parser.add_argument("--gain-pct", type=float, required=True,
+                        help="normal-mode gain against its nominal value, 1 sigma")
+    parser.add_argument("--process-pct", type=float, required=True,
+                        help="responsivity at 27 C over process, 1 sigma")
+    parser.add_argument("--reference-pct", type=float, required=True,
+                        help="reference current's tolerance, 1 sigma")
+    parser.add_argument("--reference-slope", type=float, required=True,
+                        help="relative responsivity change over relative reference change")
     parser.add_argument("--ripple-mv", type=float, required=True, help="supply ripple amplitude")
     arguments = parser.parse_args(argv)
 
@@ -123,11 +172,20 @@ def main(argv=None):
     transistors = {temp: detector_fall(load_figures(Path(arguments.model) / name), -25.0)
                    / float(dbm_to_watt(-25.0)) for name, temp in runs.items()}
 
-    power_rows = power_record(typical, load_points(arguments.points))
+    ranges = parse_ranges(arguments.range_mv)
+    range_rows = []
+    for corner, (nominal, low) in ranges.items():
+        points = load_points(Path(arguments.points) / corner)
+        range_rows.append((corner, 1e3 * nominal, 1e3 * low, input_range_dbm(points, nominal),
+                           input_range_dbm(points, low), 1e3 * points[-20.0] * float(dbm_to_watt(-20.0))))
+    write_csv(out / "input_range.csv", ["corner", "range_mv", "range_low_mv", "range_dbm",
+                                        "range_low_dbm", "shift_m20_mv"], range_rows)
+
+    power_rows = power_record(typical, load_points(Path(arguments.points) / "tt"))
     write_csv(out / "responsivity_power.csv", ["power_dbm", "model_vpw", "transistor_vpw"],
               [row[:3] for row in power_rows])
-    write_csv(out / "error_power.csv", ["power_dbm", "error_pct"],
-              [(row[0], row[3]) for row in power_rows])
+    write_csv(out / "error_power.csv", ["power_dbm", "error_pct", "in_range"],
+              [(row[0], row[3], row[4]) for row in power_rows])
     temperature_rows = temperature_record(typical, transistors)
     write_csv(out / "responsivity_temperature.csv", ["temp_c", "model_vpw", "transistor_vpw"],
               [row[:3] for row in temperature_rows])
@@ -136,13 +194,15 @@ def main(argv=None):
 
     sigmas = {"residue_mean_v": 1e-6 * arguments.residue_mean_uv,
               "residue_v": 1e-6 * arguments.residue_uv, "gain": 1e-2 * arguments.gain_pct,
-              "ripple_v": 1e-3 * arguments.ripple_mv}
+              "ripple_v": 1e-3 * arguments.ripple_mv, "process": 1e-2 * arguments.process_pct,
+              "reference": 1e-2 * arguments.reference_pct,
+              "reference_slope": arguments.reference_slope}
     budget_rows = budget(typical, sigmas, np.random.default_rng(SEED))
     write_csv(out / "error_budget.csv",
               ["temp_c", "drift_pct", "mean_pct", "sigma_pct", "bound_9973_pct"], budget_rows)
 
     for name, rows in (("power", power_rows), ("temperature", temperature_rows),
-                       ("budget", budget_rows)):
+                       ("budget", budget_rows), ("input range", range_rows)):
         print(f"# {name}")
         for row in rows:
             print("  ".join(f"{v:9.4g}" if isinstance(v, float) else f"{v!s:>9}" for v in row))

@@ -147,13 +147,17 @@ class Readout:
 
     The feedback current flows into the replica (r_replica) and the common
     foot (r_foot), so vref moves with the output. gain() is d(vout - vref)
-    over the detector's own shift.
+    over the detector's own shift. range_v is the largest detector shift
+    that the output passes within 1% of that gain, from the channel's own
+    DC sweep. Past it the output stage leaves saturation, and the model
+    holds the output at the edge of that window.
     """
     open_loop:  float
     feedback:   float
     r_string:   float
     r_replica:  float
     r_foot:     float
+    range_v:    float = np.inf
 
     def gain(self):
         load = (self.open_loop * self.r_replica + self.r_foot + self.r_replica) / self.r_string
@@ -203,8 +207,12 @@ class Channel:
         own noise in the reading.
         """
         gain = self.readout.gain() * (1.0 + gain_error)
-        signal = -self.detector_shift(power_w, temp_c)
+        signal = max(-self.detector_shift(power_w, temp_c), -self.readout.range_v)
         return gain * (signal + offset_v) + self.supply_gain * ripple_v + noise_v
+
+    def in_range(self, power_w, temp_c=None):
+        """Whether the detector's shift at this power lies inside the readout's window."""
+        return self.detector_shift(power_w, temp_c) <= self.readout.range_v
 
     def estimate(self, output_v, calibration_vpw):
         """Power estimate from an output change and one stored responsivity."""

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "models"))
 
-from readings import (agreement_pct, diode_from_curve, interpolate_output, phasor,  # noqa: E402
-                      read_figures, read_wrdata)
+from readings import (agreement_pct, diode_from_curve, input_range,  # noqa: E402
+                      interpolate_output, phasor, read_figures, read_wrdata)
 from sapdet_model import (Channel, Diode, Network, Readout, dbm_to_watt,  # noqa: E402
                           diode_swings, source_amplitude)
 
@@ -148,6 +149,75 @@ def test_estimate_error_is_zero_at_calibration_and_signed_off_it():
     high = model.estimate_error(power, offset_v=-1e-4)
     assert low < 0 < high
     assert model.estimate_error(power, temp_c=100.0) < 0 < model.estimate_error(power, temp_c=0.0)
+
+
+def test_output_is_held_at_the_edge_of_the_input_range():
+    model = channel()
+    power = float(dbm_to_watt(-25.0))
+    shift = model.detector_shift(power)
+    window = replace(model.readout, range_v=0.5 * shift)
+    clipped = replace(model, readout=window)
+    assert clipped.output(power) == pytest.approx(0.5 * model.output(power), rel=1e-9)
+    assert not clipped.in_range(power) and model.in_range(power)
+    assert clipped.estimate_error(power, calibration=(power / 10, 27.0)) < -0.4
+
+
+# ------------------------------------------------------------------------------
+# Input range
+# ------------------------------------------------------------------------------
+
+def range_sweep(law, points=241, top=0.05):
+    """det - foot and vout - vref of a sweep whose output follows law(shift)."""
+    shift = np.linspace(0.0, top, points)
+    return 0.3 - shift, 0.02 - law(shift)
+
+
+def test_range_of_a_cubic_compression():
+    # chord gain 10 (1 - (s/a)^2) leaves 1% at s = a/10
+    detector, readout = range_sweep(lambda s: 10 * s * (1 - (s / 0.3) ** 2))
+    assert input_range(detector, readout) == pytest.approx(0.03, rel=0.01)
+
+
+def test_range_of_a_hard_clip():
+    # the chord falls as c/s past the clip, 1% at s = c/0.99
+    detector, readout = range_sweep(lambda s: 10 * np.minimum(s, 0.02))
+    assert input_range(detector, readout) == pytest.approx(0.02 / 0.99, rel=0.005)
+
+
+def test_range_takes_the_first_crossing():
+    early = range_sweep(lambda s: 10 * np.minimum(s, 0.01) + 10 * np.maximum(s - 0.02, 0))
+    late = range_sweep(lambda s: 10 * np.minimum(s, 0.03))
+    assert input_range(*early) == pytest.approx(0.01 / 0.99, rel=0.005)
+    assert input_range(*late) == pytest.approx(0.03 / 0.99, rel=0.005)
+
+
+def test_range_is_in_volts_of_detector_shift_and_not_of_output():
+    detector, readout = range_sweep(lambda s: 10 * np.minimum(s, 0.02))
+    assert input_range(detector, readout) < 0.03
+
+
+def test_readout_that_rises_with_the_detector_fails():
+    detector, readout = range_sweep(lambda s: -10 * np.minimum(s, 0.02))
+    with pytest.raises(ValueError):
+        input_range(detector, readout)
+
+
+@pytest.mark.parametrize("case", ["no_crossing", "short", "rising", "nan", "shapes"])
+def test_a_bad_range_sweep_fails(case):
+    detector, readout = range_sweep(lambda s: 10 * np.minimum(s, 0.02))
+    if case == "no_crossing":
+        detector, readout = range_sweep(lambda s: 10 * s)
+    elif case == "short":
+        detector, readout = detector[:2], readout[:2]
+    elif case == "rising":
+        detector = detector[::-1]
+    elif case == "nan":
+        readout = readout.copy()
+        readout[5] = np.nan
+    elif case == "shapes":
+        readout = readout[:-1]
+    with pytest.raises(ValueError):
+        input_range(detector, readout)
 
 
 # ------------------------------------------------------------------------------
@@ -300,6 +370,23 @@ def test_budget_without_spread_is_the_drift_and_grows_with_it():
     assert rows[0.0][3] > rows[25.0][3]
 
 
+def test_budget_spreads_process_and_reference_by_their_own_share():
+    from records import budget
+    model = channel()
+    quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    process = {row[0]: row for row in budget(model, dict(quiet, process=0.04),
+                                             np.random.default_rng(3))}
+    assert process[25.0][3] == pytest.approx(4.0, rel=0.05)
+    reference = {row[0]: row for row in budget(model, dict(quiet, reference=0.03,
+                                                           reference_slope=-0.5),
+                                               np.random.default_rng(3))}
+    assert reference[25.0][3] == pytest.approx(1.5, rel=0.05)
+    doubled = {row[0]: row for row in budget(model, dict(quiet, reference=0.03,
+                                                         reference_slope=-1.0),
+                                             np.random.default_rng(3))}
+    assert doubled[25.0][3] == pytest.approx(3.0, rel=0.05)
+
+
 def test_nep_is_the_output_noise_over_gain_and_responsivity():
     from dataclasses import replace
     model = replace(channel(), noise_density=1e-6)
@@ -318,3 +405,40 @@ def test_budget_noise_spreads_the_estimate_by_its_share_of_the_signal():
     rows = {row[0]: row for row in budget(model, quiet, np.random.default_rng(2))}
     share = 1e-3 / (model.readout.gain() * model.responsivity(power) * power)
     assert rows[25.0][3] == pytest.approx(100 * share, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Input range in dBm
+# ------------------------------------------------------------------------------
+
+def test_input_range_in_dbm_on_a_flat_responsivity():
+    from records import input_range_dbm
+    points = {-30.0: 1000.0, -25.0: 1000.0, -20.0: 1000.0, -15.0: 1000.0, -10.0: 1000.0}
+    assert input_range_dbm(points, 0.010) == pytest.approx(-20.0, abs=1e-6)
+    assert input_range_dbm(points, 0.0316228) == pytest.approx(-15.0, abs=1e-3)
+    doubled = {p: 2 * v for p, v in points.items()}
+    assert input_range_dbm(doubled, 0.010) == pytest.approx(-23.0103, abs=1e-3)
+
+
+def test_input_range_outside_the_points_fails():
+    from records import input_range_dbm
+    points = {-20.0: 1000.0, -10.0: 1000.0}
+    with pytest.raises(ValueError):
+        input_range_dbm(points, 0.5)
+    with pytest.raises(ValueError):
+        input_range_dbm(points, 0.001)
+    with pytest.raises(ValueError):
+        input_range_dbm({-20.0: 1000.0, -10.0: 50.0}, 0.005)
+
+
+@pytest.mark.parametrize("pair", ["tt=41.6", "tt:41.6/34.7", "tt=34.7/41.6", "tt=a/b", "tt=0/0"])
+def test_a_garbled_range_fails(pair):
+    from records import parse_ranges
+    with pytest.raises(ValueError):
+        parse_ranges([pair])
+
+
+def test_ranges_are_read_in_millivolts():
+    from records import parse_ranges
+    assert parse_ranges(["ff_hot=31.3/20.9"]) == {"ff_hot": (pytest.approx(0.0313),
+                                                             pytest.approx(0.0209))}

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def instances(path, subckt):
-    """Instance lines of one subcircuit, continuations joined, spacing folded."""
+    """Instance and capacitor lines of one subcircuit, continuations joined,
+    spacing folded."""
     text = path.read_text().replace("\n+", " ")
     body, inside = [], False
     for line in text.splitlines():
@@ -21,7 +22,7 @@ def instances(path, subckt):
             inside = words[1] == subckt
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0].lower().startswith("x"):
+        elif inside and words[0].lower()[0] in "xc":
             body.append(" ".join(words))
     if not body:
         raise ValueError(f"no instances of {subckt} in {path}")
@@ -62,9 +63,19 @@ def test_opened_equals_core():
 def test_opened_break_elsewhere_differs(tmp_path):
     copy = tmp_path / "probed.inc"
     text = (ROOT / "benches" / "probed.inc").read_text()
-    copy.write_text(text.replace("xfb    vout fb vref tout tref vss             sapdet_feedback\n.ends sapdet_opened",
-                                 "xfb    amp fb vref tout tref vss              sapdet_feedback\n.ends sapdet_opened"))
+    opened = text.index(".subckt sapdet_opened")
+    line = "xfb    vout fb vref tout tref vss             sapdet_feedback"
+    assert text.count(line, opened) == 1
+    copy.write_text(text[:opened] + text[opened:].replace(line, line.replace("vout", "amp ")))
     assert rejoined(copy) != expected()
+
+
+def test_missing_wire_load_differs(tmp_path):
+    copy = tmp_path / "probed.inc"
+    text = (ROOT / "benches" / "probed.inc").read_text()
+    assert "cwdet  det    vss    6f\n" in text
+    copy.write_text(text.replace("cwdet  det    vss    6f\n", "", 1))
+    assert instances(copy, "sapdet_probed") != expected()
 
 
 # a changed node is seen

@@ -8,7 +8,7 @@ import os
 
 import pya
 
-BLOCKS = ["sapdet_detector", "sapdet_ptc", "sapdet_opamp", "sapdet_testmux"]
+BLOCKS = ["sapdet_detector", "sapdet_ptc", "sapdet_opamp", "sapdet_testmux", "sapdet_feedback", "sapdet_bias"]
 GAP    = 10.0
 
 # ------------------------------------------------------------------------------
