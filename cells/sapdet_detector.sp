@@ -31,17 +31,16 @@ xfeed  det    detrf vss     rppd         w=0.5u l=9.5u
 * Replica, eight detector units at 48 uA
 * ------------------------------------------------------------------------------
 
-* Separate instances so that each unit draws its own mismatch. The replica
-* carries no 41 GHz, so it takes the plain model, whose DC curve is the RF
-* flavour's without its non-quasi-static nodes.
-xrep1  rep1   rep1 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep2  rep2   rep2 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep3  rep3   rep3 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep4  rep4   rep4 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep5  rep5   rep5 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep6  rep6   rep6 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep7  rep7   rep7 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
-xrep8  rep8   rep8 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2
+* Separate instances so that each unit draws its own mismatch. The units
+* keep the RF model, because their sources ride the foot's 41 GHz ripple.
+xrep1  rep1   rep1 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep2  rep2   rep2 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep3  rep3   rep3 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep4  rep4   rep4 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep5  rep5   rep5 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep6  rep6   rep6 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep7  rep7   rep7 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xrep8  rep8   rep8 foot vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
 
 * tap of each unit returned to vss, same bias-point capacitance as the detector
 xtap1  rep1   vss      cap_cmim     w=4u   l=4u
@@ -67,9 +66,11 @@ xfeed8 rep    rep8 vss     rppd         w=0.5u l=9.5u
 * Foot
 * ------------------------------------------------------------------------------
 
-* 1.9 kohm at 54 uA, 0.1 V at tt. rppd drifts little with temperature, so
-* the lift does not cancel the replica's own -1.5 mV/K.
-xrfoot foot   vss  vss      rppd         w=2u   l=15u
+* 1.65 kohm at 54 uA, 89 mV at tt. With the feeds' 30 mV on top it splits
+* the window between the input pair's headroom at ss_cold and the output's
+* floor at ff_hot. rppd drifts little with temperature, so the lift does
+* not cancel the replica's own -1.5 mV/K.
+xrfoot foot   vss  vss      rppd         w=2u   l=12.5u
 
 * 1 pF, 4 ohm at 41 GHz, so the detector's source stays grounded for RF
 xcfoot foot   vss           cap_cmim     w=26u  l=26u

@@ -236,7 +236,8 @@ extracted detector and PTC diode are simulated finger by finger with the RF
 model, which slows every 41 GHz bench. The rf bench now takes 1560 s of CPU
 at tt, 1551 s at ss_cold and 1531 s at ff_hot (sign-off run of b8bfcfd), so
 its time-out was raised from 20 to 45 minutes. The plan's 6 minutes at
-ss_cold is not met.
+ss_cold is not met. Merged fingers and a plain replica later brought it to
+about a third (2.38).
 
 2.13 Output floor with dark mismatch at ff_hot
 ----------------------------------------------
@@ -558,7 +559,10 @@ stays below -8 dB at every corner for 0 to about 8.5 fF of rfn wiring
 (-13.5, -18.7, -11.9, -8.5 and -6.4 dB at tt for 0, 3, 6, 9 and 12 fF,
 s11 bench, every block extracted), so the assembled core must keep rfn
 near the estimate or retune the lines. det wiring from 0 to 40 fF moves S11
-by under 0.02 dB behind the feed, and the responsivity by RESPONSIVITY_DET.
+by under 0.02 dB behind the feed, and the responsivity by 0.05% (1667 and
+1668 V/W at tt with 6 and 40 fF, scratch copy of the drift bench at 27 C).
+The same scratch runs with iref 3% high gave 1625 V/W, a slope of -0.84 of
+responsivity over reference current, which the error budget uses.
 
 2.36 Layout builds side by side
 -------------------------------
@@ -574,7 +578,57 @@ Two planted circuit faults patched only a schematic (the feedback string's
 bypass counts, the PTC mirror's units). Once those blocks were drawn, the
 channel simulated their extracted layouts, so the slip never reached a
 simulation, and a run of the string's fault alone showed the settling row
-passing in the fault's copy. FAULT_NOTE
+passing in the fault's copy. Each circuit fault now patches the schematic
+and the layout script together, and its build remakes the block's merged
+netlist, so the block's own LVS still matches and the extracted netlist
+carries the slip. Joining the string's bypass column to out and ref the
+wrong way round leaves six units across R2, which moves the feedback
+factor's zero to about 1.7 us, and the readout was 37 to 62% short at 1 us
+(settling, every corner, scratch runs of the fault alone). The PTC mirror
+cannot be drawn with seven units, because the bank places its units two
+fingers at a time, so the fault (ptc_units_dummied) draws 62 of the 70 units
+as dummies with the remaining eight on the bank's centroid. The PTC current
+falls from 72 to 8.3 uA, the model's responsivity at tt rises from 1687 to
+2508 V/W and its drift from 13.3 to 18.3% (model_drift, 18.3 to 18.4% at
+every corner).
+
+2.38 Whole-channel transient spent its time on Magic's fingers
+--------------------------------------------------------------
+Magic extracts one device per finger, so the rf bench simulated 214 MOS
+instances on a121243: 166 from the four blocks then drawn and 48 from the
+schematics of the mode decoder and the bias bank. Of these, 34 ran the
+kit's RF model, whose non-quasi-static channel and gate and bulk networks
+add internal nodes. The 1.2 ps step sets the number of time points, so the
+CPU time follows the cost of one time point. Over the first 20 ns at tt
+(scratch copy with ngspice's accounting) the transient took 33,188 time
+points, a quarter of them rejected, and 90,194 iterations on 2269 equations,
+and device evaluation took 77% of its 123 s. The rf bench took 1381 s of CPU
+at tt, 1372 s at ss_cold and 1322 s at ff_hot (a121243, scratch runs).
+
+Two changes bring it to about a third with the same readings. The replica
+units take the plain model, since they carry no 41 GHz and the RF flavour
+differs from the plain one only in its charges, non-quasi-static nodes and
+gate and bulk resistances (one finger's drain current agrees within 1 part
+in 1e9 from 0.3 to 0.6 V). The channel's configuration simulates each drawn
+block from its own netlist in build/merged, which ``make`` writes from
+``signoff extract`` on the block's configuration. tools/merge_fingers.py
+writes parallel fingers of equal size and diffusion as m copies of one
+finger and drops dummies whose four terminals share one net. Every
+capacitor and resistor is kept, and signoff matches each netlist to its
+schematic. The same 20 ns then took the same time points and iterations on
+691 equations in 46 s, and the rf bench 491, 489 and 479 s at tt, ss_cold
+and ff_hot on the blocks of a121243, with responsivity 0.09 to 0.14% lower
+(all of it in the 1 to 3 ns dark reading) and output_vpw, out_creep_pct and
+vout_min within 0.02%.
+
+Merging into one device with ng was dropped, because the kit's fringe term
+(cfrw = 2e-16/ng) took 2.7% off the input pair's gate capacitance and moved
+output_vpw by -0.3 to +0.5%. The detector's and replica's fingers stay
+apart, because m copies share the kit's draw of l and w for an instance,
+which raised the dark residue's sigma from 89.9 to 113.3 uV. The bias bank's
+units are merged all the same (its mirrors share one gate net), so the
+mirrors' share of the dark offset is drawn as one finger's, which is
+pessimistic.
 
 3. Records outside the sign-off run
 ===================================

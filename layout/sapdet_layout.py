@@ -134,7 +134,7 @@ def detector():
         "unit":     ("nmos", {"w": "3.2u", "l": "0.5u", "ng": "2"}),
         "tap":      ("cmim", {"w": "4u",   "l": "4u"}),
         "feed":     ("rppd", {"w": "0.5u", "l": "9.5u", "b": "0"}),
-        "foot_res": ("rppd", {"w": "2u",   "l": "15u"}),
+        "foot_res": ("rppd", {"w": "2u",   "l": "12.5u"}),
         "foot_cap": ("cmim", {"w": "26u",  "l": "26u"}),
     }
 
