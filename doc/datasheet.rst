@@ -9,20 +9,26 @@ sapdet measures the power of a 41 GHz signal and presents it as a DC voltage
 for the chip's ADC. It is hard IP on IHP SG13G2 for a 5G millimetre-wave
 front end and runs from the chip's 1.2 V logic supply. A diode-connected
 sg13_lv NMOS held at 6 uA rectifies the signal, which reaches it through a
-24 fF tap from a node matched to 50 ohm. A second diode-connected NMOS at
+24 fF tap from a node matched to 50 ohm. Its bias arrives through a 5 kohm
+feed, so that the wiring outside the detector block does not load the
+41 GHz node. A second diode-connected NMOS at
 70 uA (the PTC diode) loads that node with a resistance n V_T/I that rises
 with temperature, so the detector's falling sensitivity is offset by a
 larger node swing when hot. A gain-of-10 amplifier reads the detector against
 a dark replica of eight detector units, and the output is taken as
 vout - vref, which falls with power. Two static pins select an offset mode
 and a gain mode, so that a tester without a 41 GHz source can check the
-readout at wafer sort.
+readout at wafer sort, and the tester reads the outputs through two access
+pins of 100 kohm.
 
 Every figure in this datasheet is an ngspice simulation on the kit's models
 or a result of the kit's stock OpenROAD flow. A figure marked *extracted*
-comes from a run in which the drawn detector, PTC network, test mux and
-op-amp were simulated from their extracted layouts, with the bias bank,
-feedback string, input lines and mode decoder from their schematics. A
+comes from a run in which every drawn analog block (detector, PTC network,
+bias bank, op-amp, feedback string and test mux) was simulated from its
+extracted layout, with the input lines, the mode decoder's cells and the
+estimated wiring between the blocks from their schematics. Signoff labels
+such runs "schematic", because the lines and decoder have no layout of
+their own here. A
 figure marked *model* comes from the Python model of section 7. The run that
 made each figure is named beside it. Nothing here has been measured on
 silicon.
@@ -36,19 +42,20 @@ Q of 20.
 
 ::
 
-   sapdet_lines         sapdet_ptc / sapdet_detector         sapdet_testmux     sapdet_opamp
-                                                                                sapdet_feedback
-   rfin -[series L]-+- rfn -[tap 24 fF]-+- det -[15 kohm]-[normal gate]-+
-                    |                   |                               |
-                 [stub]            detector NMOS   tin -[gate]-[divider, 0.1]-[gain gate]-+
-                    |               (6 uA)                              |        |
-                    +-[cmim]-+ ptcn     |          vref -[offset gate]--+        |
-                             |          foot -[1.9 kohm || 1 pF]- vss   +-> (+)  |
-               PTC NMOS -----+-[PTC line]- ptcr -[1 pF]                    amp --+-- vout
-               (70 uA)                  |                      fb ----> (-)      |
-                                        |                       |                |
-   replica, 8 detector units (48 uA) on foot --- vref --[R1]--- fb ---[R2]-------+
-   sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 -> gate enables
+   sapdet_lines         sapdet_ptc / sapdet_detector            sapdet_testmux      sapdet_opamp
+                                                                                    sapdet_feedback
+   rfin -[series L]-+- rfn -[tap 24 fF]-+- detrf -[5 k]- det -[15 kohm]-[normal gate]-+
+                    |                   |                                            |
+                 [stub]            detector NMOS      tin -[gate]-[divider, 0.1]-[gain gate]-+
+                    |               (6 uA)                                           |        |
+                    +-[cmim]-+ ptcn     |             vref -[offset gate]------------+        |
+                             |          foot -[1.65 kohm || 1 pF]- vss               +-> (+)  |
+               PTC NMOS -----+-[PTC line]- ptcr -[1 pF]                                 amp --+-- vout -[100 k]- tout
+               (70 uA)                  |                              fb ----> (-)           |
+                                        |                               |                     |
+   replica, 8 units, each behind 5 k, on foot --- vref --[R1]--- fb ---[R2]-------------------+
+                                                   +-[100 k]- tref
+   sapdet_bias: PMOS mirror bank from iref     sapdet_mode: tm0, tm1 (pulled down) -> gate enables
 
 3. Pins
 =======
@@ -121,7 +128,7 @@ difference.
 =============================
 
 The characteristics below come from the sign-off run that ``.ci/run`` made
-on a fresh clone of commit a1ed209 (``signoff run signoff/sapdet.toml``),
+on a fresh clone of commit 318397e (``signoff run signoff/sapdet.toml``),
 at the corners tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
 passives) and ff_hot (ff, 1.32 V, 100 C, bcs passives), unless a row names
 another run. The figure is the worst over the corners, with its corner. A
@@ -131,38 +138,39 @@ row of the specification is given in the following table.
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| responsivity, 41 GHz,    | >= 400 V/W        | 877 V/W (1028 at tt, 1093  | ff_hot  | extracted | rf        |
+| responsivity, 41 GHz,    | >= 400 V/W        | 1439 V/W (1672 at tt, 1770 | ff_hot  | extracted | rf        |
 | -25 dBm, detector to     |                   | at ss_cold)                |         |           |           |
 | replica                  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| responsivity drift from  | within 15%        | 12.3%                      | ss_cold | extracted | drift     |
+| responsivity drift from  | within 15%        | 12.4%                      | tt      | extracted | drift     |
 | 27 C, 0 to 100 C         |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input reflection, 40.5   | <= -8 dB          | -14.2 dB                   | ff_hot  | extracted | s11       |
+| input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | extracted | s11       |
 | to 42.5 GHz              |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| amplifier offset before  | within 4.5 mV     | -1.56 mV (mean and 3       | tt      | extracted | offset    |
+| amplifier offset before  | within 4.5 mV     | -1.01 mV (mean and 3       | tt      | extracted | offset    |
 | trim, input-referred     |                   | sigma, 30 samples)         |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply rejection at 100  | >= 30 dB          | 56.0 dB                    | ss_cold | extracted | psrr      |
+| supply rejection at 100  | >= 30 dB          | 55.1 dB                    | tt      | extracted | psrr      |
 | kHz                      |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| test-mode gain against   | <= 2%             | 0.73%                      | ff_hot  | extracted | gain      |
+| test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | extracted | gain      |
 | normal-mode gain         |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | extracted | power     |
 | included                 |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 8563 V/W                   | tt      | extracted | rf        |
+| channel output over      | >= 3800 V/W       | 13916 V/W                  | tt      | extracted | rf        |
 | power, -25 dBm, at tt    |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 7383 V/W                   | ff_hot  | extracted | rf        |
+| channel output over      | >= 3800 V/W       | 12059 V/W                  | ff_hot  | extracted | rf        |
 | power, -25 dBm           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| phase margin of the      | >= 60 deg         | 65.1 deg (gain mode)       | ff_hot  | extracted | loop      |
-| readout loop             |                   |                            |         |           |           |
+| phase margin of the      | >= 60 deg         | 64.9 deg (gain mode, ADC   | ff_hot  | extracted | loop      |
+| readout loop             |                   | alone; 67.1 with the       |         |           |           |
+|                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model against            | <= 10%            | 0.69%                      | ss_cold | model,    | model     |
+| model against            | <= 10%            | 0.81%                      | ss_cold | model,    | model     |
 | transistors, output at   |                   |                            |         | extracted |           |
 | -25 dBm                  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -175,48 +183,84 @@ row of the specification is given in the following table.
 | mode decoder routing and | 0                 | 0                          |         | routed    | flow      |
 | antenna violations       |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 143 pW/rtHz, an estimate   | tt      | extracted | noise     |
+| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | extracted | noise     |
 | (stretch)                |                   | from .noise                |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| output disturbance from  | <= 1 mV           | 3.61 mV, not met           | ss_cold | extracted | disturb   |
+| output disturbance from  | <= 1 mV           | 4.57 mV, not met           | ss_cold | extracted | disturb   |
 | the chip's logic         |                   |                            |         |           |           |
 | (stretch)                |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 
-The project holds five more rows of its own, given in the following table.
+The project holds rows of its own, given in the following table.
 
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| readout error 1 us after | within 1%         | -0.59%                     | ss_cold | extracted | step      |
+| readout error 1 us after | within 1%         | -0.45%                     | ss_cold | extracted | step      |
 | a 100 nA step            |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output, mean less 3 | >= 0.23 V         | 0.265 V (30 samples)       | ff_hot  | extracted | offset    |
+| dark output, mean less 3 | >= 0.23 V         | 0.262 V (30 samples)       | ff_hot  | extracted | offset    |
 | sigma                    |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input pair tail's        | >= 0.15 V         | 0.167 V (30 samples)       | ss_cold | extracted | offset    |
+| input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | extracted | offset    |
 | source-drain voltage,    |                   |                            |         |           |           |
 | mean less 3 sigma        |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark offset moved from   | within 63 uV      | -330 uV (30 samples), not  | tt      | extracted | darkdrift |
+| dark offset moved from   | within 63 uV      | -344 uV (30 samples), not  | tt      | extracted | darkdrift |
 | 27 C at 0 or 100 C,      |                   | met                        |         |           |           |
 | input-referred           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model's drift from 27 C  | <= 15%            | 13.3%                      | ss_cold | model     | model     |
+| model's drift from 27 C  | <= 15%            | 13.4%                      | ss_cold | model     | model     |
 | at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| input range: detector    | >= 15.5 mV at     | 17.8 mV at ff_hot, 32.3 at | each    | extracted | range     |
+| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.0 at ss_cold (30    |         |           |           |
+| of the small-signal      | tt, 19.7 at       | samples)                   |         |           |           |
+| gain, mean less 3 sigma  | ss_cold           |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| dark output with tm0 and | within 1 mV       | 0.09 uV                    | ss_cold | extracted | openpins  |
+| tm1 open, against both   |                   |                            |         |           |           |
+| driven low               |                   |                            |         |           |           |
++--------------------------+-------------------+----------------------------+---------+-----------+-----------+
+| supply current with tm0  | within 1 uA       | 0.001 uA                   | ff_hot  | extracted | openpins  |
+| and tm1 open, against    |                   |                            |         |           |           |
+| both driven low          |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 
 The dark offset left after the 27 C reading is not met. Its best figure
-after four recorded attempts is -330 uV at the 3 sigma end (mean -61 uV,
-sigma 90 uV), against 63 uV, which is 5% of the -25 dBm signal at the
-400 V/W floor. The detector's own mismatch against the replica dominates.
-Section 7 carries it into the power estimate's error. The supply
-disturbance row is a stretch goal and is not met either.
+after four recorded attempts was -330 uV at the 3 sigma end (sign-off run
+of a1ed209), and it reads -344 uV here (mean -72 uV, sigma 91 uV), against
+63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. The
+detector's own mismatch against the replica dominates. Section 7 carries it
+into the power estimate's error. The supply disturbance row is a stretch
+goal and is not met either.
 
-The dark reading itself, which the tester stores, has a mean of -0.68 mV
-and a sigma of 3.1 mV input-referred at tt (offset bench, 30 samples), so
-vout - vref dark lies within -99 to +85 mV at mean and 3 sigma. The amplifier's
-own offset has a sigma of 0.45 mV at every corner.
+The input range is the largest detector shift that the output passes within
+1% of its small-signal gain, read as the chord (range bench, a current drawn
+from det into the foot). From the detector's transistor points (the power
+points of section 7, on b9dbbe4) it corresponds to the available powers in
+the following table.
+
++---------+-----------------+----------------+-----------------+----------------+-------------------+
+| Corner  | Range, mean     | Input range,   | Range, mean     | Input range,   | Detector shift at |
+|         | (mV)            | mean die       | less 3 sigma    | 3 sigma die    | -20 dBm (mV)      |
+|         |                 | (dBm)          | (mV)            | (dBm)          |                   |
++=========+=================+================+=================+================+===================+
+| tt      | 42.3            | -16.6          | 32.3            | -17.7          | 18.3              |
++---------+-----------------+----------------+-----------------+----------------+-------------------+
+| ss_cold | 51.0            | -16.1          | 41.0            | -17.0          | 19.7              |
++---------+-----------------+----------------+-----------------+----------------+-------------------+
+| ff_hot  | 28.2            | -17.6          | 17.8            | -19.4          | 15.5              |
++---------+-----------------+----------------+-----------------+----------------+-------------------+
+
+Above its range the output leaves its 1% window and then clips near 0.05 V
+(tt) to 0.09 V (ff_hot), so the chip must treat a reading past the range as
+out of range and not as a power. Every die holds -20 dBm at every corner.
+
+The dark reading itself, which the tester stores, has a mean of -0.56 mV
+and a sigma of 3.56 mV input-referred at tt (offset bench, 30 samples), so
+vout - vref dark lies within -107 to +101 mV at mean and 3 sigma. The
+amplifier's own offset has a sigma of 0.32 mV at every corner.
 
 Each drawn block is signed off on its own configuration, with zero DRC
 errors and an LVS match and one row on a short bench in which only the block
@@ -226,15 +270,26 @@ table.
 +-----------------+--------------------------+--------------+--------------------+-----------+
 | Block           | Row                      | Limit        | Figure             | Area      |
 +=================+==========================+==============+====================+===========+
-| sapdet_detector | detector responsivity    | >= 400 V/W   | 591 V/W at ff_hot  | 2139 um2  |
+| sapdet_detector | detector responsivity    | >= 400 V/W   | 1006 V/W at ff_hot | 2861 um2  |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_ptc      | PTC network S11          | <= -8 dB     | -10.3 dB           | 1303 um2  |
+| sapdet_ptc      | PTC network S11          | <= -8 dB     | -8.38 dB at ff_hot | 1303 um2  |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_testmux  | divider ratio            | within 0.5%  | -0.12%             | 9722 um2  |
+| sapdet_bias     | replica to detector      | within 1%    | -2e-7 %            | 1215 um2  |
+|                 | current ratio against 8  |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_opamp    | phase margin on the      | >= 60 deg    | 64.9 deg           | 6247 um2  |
+| sapdet_feedback | feedback factor against  | within 0.5%  | -0.0066% at ff_hot | 5285 um2  |
+|                 | 0.1                      |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_testmux  | divider ratio            | within 0.5%  | -0.12% at ff_hot   | 9722 um2  |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_opamp    | phase margin on the      | >= 60 deg    | 64.7 deg at ff_hot | 6247 um2  |
 |                 | channel's loop bench     |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
+
+The bias bank's and feedback string's rows read near zero by construction,
+since their ratios come from identical units at equal voltages. They guard
+the drawn unit counts and wiring, which LVS also checks, rather than a
+margin.
 
 6. Typical curves
 =================
@@ -249,9 +304,11 @@ mode, less a dark run of the same deck, with the drawn blocks extracted.
 .. figure:: responsivity_power.png
 
    Responsivity against available power at 41 GHz, tt. The model holds the
-   transistors within 0.7% from -45 to -25 dBm and within 5.5% up to
-   -10 dBm. The rise above -30 dBm is the PTC diode's compression, which
-   lets the node swing further.
+   transistors within 1% from -45 to -25 dBm and within 3.3% at -20 dBm.
+   The rise above -30 dBm is the PTC diode's compression, which lets the
+   node swing further. The model stops at -14 dBm, where the swing runs off
+   the top of the swept curves, and the readout's range ends near
+   -16.6 dBm (section 5).
 
 .. figure:: responsivity_temperature.png
 
@@ -265,9 +322,9 @@ mode, less a dark run of the same deck, with the drawn blocks extracted.
 
 .. figure:: step.png
 
-   Readout after a 100 nA step drawn from the detector node, about the
-   detector's shift at -25 dBm, tt (step bench). The band is 1% of the
-   settled change.
+   Readout after a 100 nA step drawn from the detector node into the foot,
+   tt (step bench). The step moves the detector by 1.36 mV, against 5.4 mV
+   at -25 dBm. The band is 1% of the settled change.
 
 7. Error budget of the power estimate
 =====================================
@@ -277,54 +334,73 @@ The chip estimates the input power from the readout as::
     P = -(y - y_dark) / (G gamma_cal)
 
 where y is vout - vref, y_dark the dark reading stored at wafer sort
-(section 8), G the readout gain and gamma_cal the responsivity at -25 dBm and
-27 C. The amplifier's offset is part of y_dark and so drops out, and what it
-and the detector's mismatch move with temperature is the dark residue. The
-model (models/sapdet_model.py) solves the 41 GHz node with both diodes on
-their own swept curves, takes the detector's fall over one RF cycle under
-its held current, and applies the readout gain with its finite loop gain,
-the residue, the supply ripple through the measured supply gain and the
-output noise from a .noise run of the channel. Its
-parameters come from block simulations at the corner (model bench), and it
-agrees with the transistors within 0.69% at -25 dBm and 0.57% at
--35 dBm at every corner (sign-off run of a1ed209). Its noise-equivalent
-power at 10 kHz is 140 pW/rtHz at tt (model bench in ``make model-records``),
-against the noise bench's estimate of 143 pW/rtHz.
+(section 8), G the nominal readout gain and gamma_cal the typical
+responsivity at -25 dBm and 27 C. Both are design values, because the
+tester has no 41 GHz source. The amplifier's offset is part of y_dark and
+so drops out, and what it and the detector's mismatch move with
+temperature is the dark residue.
+
+The model (models/sapdet_model.py) solves the 41 GHz node with both diodes
+on their own swept curves, takes the detector's fall over one RF cycle
+under its held current, and applies the readout gain with its finite loop
+gain, the residue, the supply ripple through the measured supply gain and
+the output noise from a .noise run of the channel. The output is held at
+the edge of the readout's input range, which the model bench reads from a
+DC sweep of the channel. Every parameter comes from block simulations at
+the corner (model bench) except one ratio that is fitted: the detector
+block alone is driven at 41 GHz for 12 ns, and its fall over the fall that
+its own DC curve predicts at the same swing (1.06 to 1.08) scales the
+detector's fall. The channel's output at -25 and -35 dBm is then
+predicted, and the model agrees with the transistors within 0.81% at
+-25 dBm at every corner (sign-off run of 318397e), and within 1.0% at 0
+and 100 C at tt (``make model-records`` on 318397e). Its noise-equivalent
+power at 10 kHz is 97 pW/rtHz at tt, against the noise bench's estimate of
+98 pW/rtHz.
 
 The following table gives the estimate's error against power at 27 C with
-the single calibration at -25 dBm (model, tt, ``make model-records``).
+the single calibration at -25 dBm (model, tt, ``make model-records``). It
+ends at the readout's input range at tt (-16.6 dBm on a mean die).
 
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
-| Power (dBm)         | -45   | -40   | -35   | -30   | -25   | -20   | -15   | -10   |
+| Power (dBm)         | -45   | -40   | -35   | -30   | -25   | -20   | -18   | -17   |
 +=====================+=======+=======+=======+=======+=======+=======+=======+=======+
-| error (%)           | -3.1  | -3.0  | -2.8  | -2.1  | 0     | +6.4  | +16.1 | +7.6  |
+| error (%)           | -2.7  | -2.6  | -2.4  | -1.8  | 0     | +5.1  | +7.9  | +9.0  |
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
 
 The error against temperature at -25 dBm comes from a seeded Monte Carlo of
-10000 dies on the model (seed 20261223). Each die draws its dark residue,
-taken as its value at 100 C, from the darkdrift bench's spread in the
-sign-off run of a1ed209
-(mean -61 uV, sigma 90 uV input-referred, 30 samples), which scales in
-proportion to the step from 27 C, and its gain error with a sigma of 0.24%,
-which takes the test gain row's worst corner (0.73%) as a 3 sigma bound on
-the gain that the tester leaves unknown. Supply ripple of 10 mV at 100 kHz
-enters with a random phase, and the output noise integrated from 100 Hz to
-10 kHz (279 uV rms at tt) as a normal draw, which stands for a reading
-averaged over about 50 us. The results are given in the following table.
+10000 dies on the model (seed 20261223). Each die draws the following.
+
+- Its dark residue, taken as its value at 100 C and scaled in proportion to
+  the step from 27 C, from the darkdrift bench's spread (mean -72 uV, sigma
+  91 uV input-referred, 30 samples, sign-off run of 318397e).
+- Its normal-mode gain against the nominal gain, with a sigma of 0.34%, which
+  takes the gain bench's normal gain at ff_hot (1.03% below tt) as 3 sigma.
+  The test gain's difference from the normal gain is systematic and is not
+  drawn.
+- Its responsivity at 27 C over process, with a sigma of 1.03%, which takes
+  the drift bench's 27 C responsivity at ff_hot (3.1% below tt) as 3 sigma.
+- Its reference current's error, with a sigma of 1% (the pin's 3%), which
+  moves the responsivity by -0.84 times as much (scratch runs of the drift
+  bench at tt with iref 3% high).
+- Supply ripple of 10 mV at 100 kHz with a random phase, and the output
+  noise integrated from 100 Hz to 10 kHz (318 uV rms at tt) as a normal
+  draw, which stands for a reading averaged over about 50 us.
+
+The results are given in the following table.
 
 +------------------+----------------+-----------+-----------+-------------------+
 | Temperature (C)  | Drift alone    | Mean      | Sigma     | 99.73% of dies    |
 |                  | (%)            | (%)       | (%)       | within (%)        |
 +==================+================+===========+===========+===================+
-| 0                | +6.0           | +5.3      | 1.4       | 9.2               |
+| 0                | +6.0           | +5.5      | 1.7       | 10.3              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 25               | +0.4           | +0.4      | 0.9       | 2.9               |
+| 25               | +0.4           | +0.3      | 1.5       | 4.7               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 50               | -4.6           | -4.0      | 1.2       | 7.4               |
+| 50               | -4.6           | -4.2      | 1.5       | 8.5               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 75               | -9.1           | -7.8      | 2.0       | 13.4              |
+| 75               | -9.1           | -8.3      | 1.8       | 13.1              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 100              | -13.1          | -11.3     | 2.9       | 19.3              |
+| 100              | -13.3          | -11.9     | 2.2       | 17.9              |
 +------------------+----------------+-----------+-----------+-------------------+
 
 At 100 C each source alone contributes as in the following table.
@@ -332,68 +408,77 @@ At 100 C each source alone contributes as in the following table.
 +-------------------------------+--------------------------------+--------------------------+
 | Source                        | Size                           | Error of the estimate    |
 +===============================+================================+==========================+
-| responsivity drift            | model at tt, -25 dBm           | -13.1%                   |
+| responsivity drift            | model at tt, -25 dBm           | -13.3%                   |
 +-------------------------------+--------------------------------+--------------------------+
-| dark residue                  | -61 uV mean, 90 uV sigma       | +1.8% mean, 2.7% sigma   |
+| dark residue                  | -72 uV mean, 91 uV sigma       | +1.4% mean, 1.7% sigma   |
 +-------------------------------+--------------------------------+--------------------------+
-| readout gain                  | 0.24% sigma                    | 0.24% sigma              |
+| readout gain                  | 0.34% sigma                    | 0.30% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
-| supply ripple                 | 10 mV at 100 kHz, supply gain  | 0.07% peak               |
-|                               | of the channel 0.0022          |                          |
+| responsivity over process     | 1.03% sigma at 27 C            | 0.89% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
-| output noise, 100 Hz to       | 279 uV rms at the output       | 0.86% sigma              |
+| reference current             | 1% sigma, slope -0.84          | 0.73% sigma              |
++-------------------------------+--------------------------------+--------------------------+
+| supply ripple                 | 10 mV at 100 kHz, supply gain  | 0.02% sigma              |
+|                               | of the channel 0.0013          |                          |
++-------------------------------+--------------------------------+--------------------------+
+| output noise, 100 Hz to       | 318 uV rms at the output       | 0.61% sigma              |
 | 10 kHz                        |                                |                          |
 +-------------------------------+--------------------------------+--------------------------+
 
 The drift dominates. It meets the specification's 15%, and the model
-predicts it within 1.8 points of the transistors (13.1% against 11.3% at
+predicts it within 1.6 points of the transistors (13.3% against 11.7% at
 100 C, section 6), so a correction by temperature from the model would
-leave mainly the residue. The residue is the unmet dark_residue row of
-section 5.
+leave mainly the residue and the process spread. The residue is the unmet
+dark_residue row of section 5.
 
 8. Tester procedure at wafer sort
 =================================
 
 The tester has no 41 GHz source, so rfin stays dark (its 50 ohm source off)
-throughout. It drives tm0, tm1 and tin, sinks iref, and reads vout and vref
-with a differential DC voltmeter. The steps below were walked in one
-transient by the tester bench (``make tester``, records configuration, on
-aac4641, extracted, at tt and at slow_cold, which is ss, 1.08 V, 0 C), and
-the settling times are that bench's. Each wait is at least twice the slowest
-settling seen.
+throughout. It drives tm0, tm1 and tin, sinks iref, and reads tout and tref,
+the access pins of 100 kohm, with a DC voltmeter of at least 1 Gohm, its
+probe and cabling adding at most 200 pF on each. vout and vref carry only
+the chip's ADC. The steps below were walked in one transient by the tester
+bench (``make tester``, records configuration, on 318397e, every
+analog block extracted, at tt and at slow_cold, which is ss, 1.08 V, 0 C),
+with 200 pF and 1 Gohm on each access pin, and the settling times are that
+bench's. The readings settle on the access pins' 100 kohm and 200 pF
+(20 us), and each wait is at least 1.9 times the slowest settling seen.
 
 1. Power-up. Ramp vdd to its level with iref sinking 10 uA, tm0 = tm1 = 0
-   and tin at 0.30 V. Wait 25 us after the start of a 10 us ramp. The output
-   is within 0.1 mV of its dark value 10.1 us (tt) and 11.2 us (slow_cold)
-   after the ramp starts.
-2. Offset mode. Set tm0 = 1. Wait 5 us, then read vout - vref. The offset
-   is V_os = (vout - vref)/10 and must lie within +-4.5 mV, the
-   specification's offset limit. The reading settles within 0.1 mV in
-   0.05 us (tt) and 0.20 us (slow_cold) on a nominal die, and a die with a
-   large offset settles as the readout does after a step (within 1% in
-   1 us).
-3. Gain mode. Set tm0 = 0 and tm1 = 1, with tin at 0.30 V. Read vout at tin
-   = 0.30, 0.33, 0.47 and 0.50 V, waiting 5 us after each tin edge (a 1 us
-   edge through the tester's 1 kohm). The gain of each pair is
-   (vout(0.33) - vout(0.30))/(0.1 x 0.03) and (vout(0.50) - vout(0.47))/
+   and tin at 0.30 V. Wait 400 us after the start of a 10 us ramp. The
+   reading is within 0.1 mV of its dark value 182 us (tt) and 184 us
+   (slow_cold) after the ramp starts.
+2. Offset mode. Set tm0 = 1. Wait 300 us, then read tout - tref. The offset
+   is V_os = (tout - tref)/10 and must lie within +-4.5 mV, the
+   specification's offset limit. A nominal die's reading moves by under
+   0.1 mV, and a die at the limit moves by 45 mV, which settles within
+   0.1 mV in about 120 us (six time constants of 20 us).
+3. Gain mode. Set tm0 = 0 and tm1 = 1, with tin at 0.30 V. Read tout at tin
+   = 0.30, 0.33, 0.47 and 0.50 V, waiting 300 us after each tin edge (a
+   1 us edge through the tester's 1 kohm). The gain of each pair is
+   (tout(0.33) - tout(0.30))/(0.1 x 0.03) and (tout(0.50) - tout(0.47))/
    (0.1 x 0.03). Both must lie within 2% of 9.94, and the two must agree
-   within 0.5%. The nominal die reads 9.934 and 9.941 (tt), and 9.940 and
-   9.946 (slow_cold). The first reading settles in 1.34 us after the mode
-   edge, and each tin step within 0.1% in 1.87 us from the start of its edge.
-4. Dark reading. Set tm0 = tm1 = 0. Wait 5 us, then read vout - vref and
+   within 0.5%. The nominal die reads 9.933 and 9.940 (tt), and 9.940 and
+   9.946 (slow_cold). The first reading settles in 150 us (tt) and 155 us
+   (slow_cold) after the mode edge, and each tin step within 0.1% in 140 us
+   from the start of its edge.
+4. Dark reading. Set tm0 = tm1 = 0. Wait 300 us, then read tout - tref and
    store it, because the loop subtracts it from every later reading. It
-   settles within 0.1 mV in 0.48 us (tt) and 1.02 us (slow_cold), and
-   repeats the power-up reading within 0.04 uV. The dark reading holds the
+   settles within 0.1 mV in 113 us (tt) and 116 us (slow_cold), and repeats
+   the power-up reading within 0.02 uV. The dark reading holds the
    detector's mismatch against the replica, which offset mode cannot see.
-   It must lie within +-100 mV, which holds the 3 sigma spread of section 5
-   (-99 to +85 mV at tt). A die outside it has a detector or replica far
-   from its design, and one whose dark output sits low leaves no room for the
-   signal at ff_hot.
+   It must lie within +-125 mV, which is 3.5 sigma of the dark spread of
+   section 5 (30 samples). Each mV of input-referred dark offset below the
+   mean takes 1 mV off the input range, and a die at -125 mV keeps about
+   16 mV of range at ff_hot against the 15.5 mV of detector shift at
+   -20 dBm there. A die outside the window has a detector or replica far
+   from its design, or leaves too little range.
 
-The waits add up to 55 us, and the sequence takes six DC readings (offset,
+The waits add up to 2.2 ms, and the sequence takes six DC readings (offset,
 four gain levels and dark). The test time per die is set by the tester's
 own DC reading time, which this datasheet does not know. At 1 ms a reading
-it is about 6 ms.
+it is about 8 ms.
 
 A failing reading points at the blocks in the following table.
 
@@ -427,7 +512,7 @@ kit's stock OpenROAD flow. The core has not been assembled yet, so its
 outline and pin placement are not fixed, and the channel's benches carry
 estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on
 ptcr and 6 fF on det). The drawn blocks and their pins are given in the
-following table (build/gds, made by ``make layout`` on LAYOUT_COMMIT, and
+following table (build/gds, made by ``make layout`` on 318397e, and
 the flow's results for the decoder). Positions are from each block's lower
 left corner.
 
@@ -478,7 +563,8 @@ The integrator must provide the following.
   keep rfn short or the lines must be retuned.
 - Supply: vdd at 1.08 to 1.32 V, with local decoupling and a quiet return to
   vss. With the chip's logic on the same supply through 0.5 ohm and 1 nH,
-  the output moved by DISTURB_FIGURE (disturb bench, stretch row).
+  the output moved by up to 4.57 mV at ss_cold (disturb bench, sign-off run
+  of 318397e), above the 1 mV stretch goal.
 - The ADC's input on vout and vref must draw no DC current and load each pin
   with at most 2 pF. The tester's probe goes on tout and tref only.
 - tin is left open in mission mode. tm0 and tm1 may be left open, which

@@ -539,6 +539,22 @@ adds about 0.2% to the test gain's share (DR-18). The extracted detrf
 carries 2.46 fF of wiring against 3.25 fF on the old det, and det's own
 wiring no longer reaches the tap.
 
+The feeds lift det and rep by 30 mV, and the input pair's tail then kept
+only 0.137 V at ss_cold (input_headroom, 3 sigma of 30 samples, against
+0.15 V, sign-off run of b9dbbe4). The foot was cut from 1.98 to 1.65 kohm
+(w=2u l=12.5u), which gives 0.158 V of headroom at ss_cold, an output floor
+of 0.256 V at ff_hot and 18.8 mV of input range at ff_hot (offset and range
+benches on 318397e, 3 sigma of 30 samples). A foot of 1.33 kohm gave 0.179 V
+of headroom but only 0.237 V of floor.
+
+The same run showed the model 10 to 20% short of the transistors, because
+the replica had been moved to the plain model (2.38). The replica's sources
+ride the foot's 41 GHz ripple, and the detector block's rectification run
+reads det - rep, so a quasi-static replica took its own rectification off
+the detector's ratio (0.96 against 1.06 at tt). The replica units keep the
+RF model, and the model came back within 0.7% at tt and 0.5% at ff_hot
+(model bench, scratch copy).
+
 The responsivity rose with it, from 1028 to about 1650 V/W at tt and from
 877 to about 1400 V/W at ff_hot, and the drift moved from 12.3% to about
 13% (drift bench, every block extracted, before the wire estimates of 2.35).
@@ -605,11 +621,13 @@ points, a quarter of them rejected, and 90,194 iterations on 2269 equations,
 and device evaluation took 77% of its 123 s. The rf bench took 1381 s of CPU
 at tt, 1372 s at ss_cold and 1322 s at ff_hot (a121243, scratch runs).
 
-Two changes bring it to about a third with the same readings. The replica
-units take the plain model, since they carry no 41 GHz and the RF flavour
-differs from the plain one only in its charges, non-quasi-static nodes and
-gate and bulk resistances (one finger's drain current agrees within 1 part
-in 1e9 from 0.3 to 0.6 V). The channel's configuration simulates each drawn
+Two changes brought it to about a third with the same readings on the
+blocks of a121243. The replica units took the plain model, since the RF
+flavour differs from the plain one only in its charges, non-quasi-static
+nodes and gate and bulk resistances (one finger's drain current agrees
+within 1 part in 1e9 from 0.3 to 0.6 V). That change was undone later,
+because the replica rides the foot's 41 GHz ripple and the model's
+rectification run reads it (2.34). The channel's configuration simulates each drawn
 block from its own netlist in build/merged, which ``make`` writes from
 ``signoff extract`` on the block's configuration. tools/merge_fingers.py
 writes parallel fingers of equal size and diffusion as m copies of one
@@ -620,6 +638,19 @@ schematic. The same 20 ns then took the same time points and iterations on
 and ff_hot on the blocks of a121243, with responsivity 0.09 to 0.14% lower
 (all of it in the 1 to 3 ns dark reading) and output_vpw, out_creep_pct and
 vout_min within 0.02%.
+
+In the sign-off run that ``.ci/run`` made on a fresh clone of 318397e,
+with the replica back on the RF model (2.34) and the bias bank and feedback
+string drawn, extracted and merged, the rf bench took 1029, 951 and 948 s of
+analysis time at tt, ss_cold and ff_hot, against 1374 to 1405 s in the CI
+run of a121243 on the same 8 cores. That is 1.4 times as fast, short of the
+factor of two that was the aim. The standalone sign-off run of b9dbbe4,
+with a plain replica, took 625 and 633 s at ss_cold and ff_hot. The 16
+replica fingers on the RF model are the largest remaining cost. Merging
+each unit's two fingers, or a rectification run that reads the detector
+against its foot so that the replica can take the plain model again, are
+the next steps; neither was run. The whole ``.ci/run`` took 1424 s, inside
+its 30 minutes.
 
 Merging into one device with ng was dropped, because the kit's fringe term
 (cfrw = 2e-16/ng) took 2.7% off the input pair's gate capacitance and moved
@@ -702,48 +733,65 @@ to spare.
 -----------------
 ``make model-records`` runs the model bench at tt and at the typical process
 at 0 and 100 C, the power points (the model bench's transient at eight
-powers, each with reltol scaled to its shift and less a dark run) at tt, and
-then models/records.py, which writes build/records/responsivity_power.csv,
-responsivity_temperature.csv, error_power.csv and error_budget.csv. The
-power points were simulated on 362c698, whose transient decks are
-unchanged since, and the model runs and records.py on the tree that added
-the model's .noise run (the last commit of these notes). The records are
-given in the following table, and the datasheet's curves and error budget
-are drawn from them.
+powers, each with reltol scaled to its shift and less a dark run) at tt,
+ss_cold and ff_hot, and then models/records.py, which writes
+build/records/responsivity_power.csv, responsivity_temperature.csv,
+error_power.csv, error_budget.csv and input_range.csv. The model runs and
+records.py ran on 318397e and the power points on b9dbbe4, which differs
+from it in the foot resistor and the replica's model, neither of which moves
+the detector-to-replica fall in the channel by more than 0.2% (2.34 and
+2.38). The power points' bench took about 13 minutes a corner alone and
+passed its 30 minutes with three corners and other runs sharing the
+machine, so it was given 90 minutes. The records at tt are given in the following table.
 
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 | Power (dBm)          | -45    | -40    | -35    | -30    | -25    | -20    | -15    | -10    |
 +======================+========+========+========+========+========+========+========+========+
-| model (V/W)          | 1010   | 1010   | 1012   | 1019   | 1041   | 1108   | 1209   | 1120   |
+| model (V/W)          | 1643   | 1644   | 1647   | 1657   | 1688   | 1774   | 1843   | none   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
-| transistors (V/W)    | 1004   | 1007   | 1011   | 1021   | 1048   | 1140   | 1279   | 1177   |
+| transistors (V/W)    | 1633   | 1635   | 1640   | 1656   | 1699   | 1834   | 1952   | 1664   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 
-Over temperature at -25 dBm, the model from the 27 C blocks gives 1104,
-1041 and 905 V/W at 0, 27 and 100 C against 1092, 1048 and 930 V/W from
-transistor runs there, so it reads the drift 1.8 points high at 100 C. The
-model bench at the three temperatures agrees with its own transistors within
-0.74% at -25 dBm and 0.60% at -35 dBm. Above -20 dBm the model falls short
-by up to 5.5%, which is the harmonics and the devices' capacitance moving
-with the swing, both of which it leaves out.
+The model stops at -14 dBm, where the swing runs off the top of the swept
+curves, and past -16.6 dBm it holds the output at the readout's range, so
+its -15 dBm figure is a responsivity and not a reading. The transistor
+points at ss_cold are 1714, 1795 and 1967 V/W at -45, -25 and -20 dBm, and
+at ff_hot 1412, 1457 and 1548 V/W. Over temperature at -25 dBm, the model
+from the 27 C blocks gives 1790, 1688 and 1464 V/W at 0, 27 and 100 C
+against 1773, 1699 and 1500 V/W from transistor runs there, so it reads the
+drift 1.6 points high at 100 C. The model bench at the three temperatures
+agrees with its own transistors within 1.0% at -25 dBm.
 
+The input range in dBm of the datasheet (section 5) comes from the range
+bench's mean and 3 sigma figures of the sign-off run of 318397e, set
+against the transistor points' shift with log shift interpolated in dBm.
 The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
-dark residue's mean and sigma from the darkdrift bench of the sign-off runs
-of 46fc9d4 and a1ed209 (-61 and 90 uV, 30 samples, equal in both), a gain
-sigma of 0.24% and the output noise from 100 Hz to 10 kHz (279 uV rms at
-tt). The model's NEP at 10 kHz is 140 pW/rtHz at tt against the noise
-bench's 143. The results are in the datasheet, section 7.
+dark residue's mean and sigma from the darkdrift bench of that run (-72 and
+91 uV, 30 samples), the normal-mode gain's and the 27 C responsivity's
+spread over process from its gain and drift benches (0.34% and 1.03%
+sigma), the reference current's 1% sigma with a responsivity slope of
+-0.84 (2.35), and the output noise from 100 Hz to 10 kHz (318 uV rms at
+tt). The model's NEP at 10 kHz is 97 pW/rtHz at tt against the noise
+bench's 98. The results are in the datasheet, section 7.
 
 3.4 Tester sequence
 -------------------
 ``make tester`` walks the wafer-sort sequence of the datasheet (section 8)
-in one dark transient of 50 us at tt and slow_cold (benches/tester.sp,
-records configuration, 18 to 20 s of CPU each). On aac4641 every reading
-settled within its band before the end of its phase, with the slowest at
-power-up (11.2 us from the start of a 10 us ramp at slow_cold) and the tin
-steps (1.87 us within 0.1%). The gains read 9.934 and 9.941 at tt, equal to
-the gain bench's operating points within 0.01%. The bench draws no
-mismatch, so the offset mode's step on a nominal die is only 7 uV. With the
-sink on from the start of the ramp, the iref pin sits near -0.44 V until the
-supply rises, because the bench has no ESD clamp there.
+in one dark transient of 2.2 ms at tt and slow_cold (benches/tester.sp,
+records configuration), reading the access pins with 200 pF and 1 Gohm on
+each. On 318397e every reading settled within its band before the end of
+its phase, with the slowest at power-up (184 us from the start of a 10 us
+ramp at slow_cold, against a 400 us wait) and in gain mode (155 us after
+the mode edge, against 300 us). The gains read 9.933 and 9.940 at tt. The
+bench draws no mismatch, so the offset mode's step on a nominal die is
+under 0.1 mV. With the sink on from the start of the ramp, the iref pin
+sits below ground until the supply rises, because the bench has no ESD
+clamp there.
 
+3.5 Run times
+-------------
+``.ci/run`` on a fresh clone of 318397e took 1424 s of wall time on 8 cores,
+inside its aim of 30 minutes. The channel's sign-off took 1032 s for its
+rows and 225 s for its three faults, and the rf bench, the longest run,
+took 948 to 1029 s of analysis time a corner (2.38). The six block
+configurations take under a minute each.

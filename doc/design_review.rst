@@ -10,14 +10,20 @@ three findings (DR-11 to DR-13). Their fixes changed the architecture (a
 common foot under the detector and replica), so the changed plan was given,
 with the specification and nothing else, to one reviewer who had no part in
 it. That review, by hand calculation, gave six findings (DR-14 to DR-19).
+The channel as specified (a121243) was then reviewed once more with decks
+that are not part of the project, and the review gave five findings
+(DR-20 to DR-24). Their fixes add two access pins and pull-downs on the
+mode pins and keep the detector's 41 GHz node inside its block. The
+blocks, modes and signal path are unchanged.
 
 The table below gives, for each finding, the failing case, its severity, the
-fix, and the run that covers it. Unless a row says otherwise, figures come
-from the sign-off run that ``.ci/run`` made on a fresh clone of commit
-a1ed209, or from ``signoff sim signoff/sapdet.toml BENCH`` on it (the drawn
-detector, PTC network, test mux and op-amp simulated from their extracted
-layouts, the bias bank, feedback string, lines and mode decoder from their
-schematics), and the corner is named.
+fix, and the run that covers it. Unless a row says otherwise, the figures of
+DR-1 to DR-19 come from the sign-off run that ``.ci/run`` made on a fresh
+clone of commit a1ed209 (the drawn detector, PTC network, test mux and
+op-amp simulated from their extracted layouts, the rest from schematics),
+and those of DR-20 on from the sign-off run of 318397e (every analog leaf
+block extracted), and the corner is named. The datasheet gives the figures
+of the later run for every row.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +104,10 @@ schematics), and the corner is named.
        1762 s at ff_hot, above the plan's 6 minutes, and 2396 s of wall
        time for the whole CI run (README, section 5). The CPU target is not
        met. The model bench compares a 30 ns detector-side transient and
-       takes about 4.5 minutes of wall time a corner.
+       takes about 4.5 minutes of wall time a corner. On 318397e, with every analog block
+       extracted and equal fingers merged, the rf bench took 1029, 951 and
+       948 s of analysis time at tt, ss_cold and ff_hot in CI, and the whole
+       ``.ci/run`` 1424 s (design notes 2.38).
    * - DR-9
      - Responsivity follows 1/I_PTC, and iref had no temperature limit. A
        generator proportional to absolute temperature loses about 20% at
@@ -216,7 +225,11 @@ schematics), and the corner is named.
        output at the edge of the window that its own sweep reads, and the
        datasheet states the input range in dBm at every corner and cuts
        its error table there (design notes 2.31). The gain of 10 is kept.
-     - RANGE_COVER
+     - range bench, new rows input_range (ff_hot), input_range_tt and
+       input_range_ss_cold, 3 sigma of 30 samples against the detector's
+       shift at -20 dBm there: 17.8 mV against 15.5, 32.3 against 18.4
+       and 41.0 against 19.7 mV. Model bench prints range_mv (44.9 mV at
+       tt). Range in dBm: datasheet section 5 (``make model-records``).
    * - DR-21
      - The tester's load takes the loop's margin. With more capacitance on
        vout and vref the loop bench gave at tt 39.7, 42.7 and 35.4 deg
@@ -230,7 +243,10 @@ schematics), and the corner is named.
        vref. The loop bench runs every mode with and without the probe,
        and the tester bench reads the access pins with that load (design
        notes 2.32).
-     - PROBE_COVER
+     - loop bench, every mode with the ADC alone and with the probe:
+       64.9 deg at ff_hot (gain mode, ADC alone), 67.1 deg with the probe.
+       Tester bench (``make tester`` on 318397e) on the access pins: the
+       slowest settling is 184 us within its 400 us wait.
    * - DR-22
      - Open test pins. tm0 and tm1 drive only cell inputs, so an open pin
        floats near mid-rail, where the normal and offset gates are partly
@@ -238,7 +254,9 @@ schematics), and the corner is named.
      - medium
      - A long NMOS pull-down on each pin in the test mux, so that an open
        pin selects normal mode (design notes 2.33).
-     - OPEN_COVER
+     - openpins bench, new rows open_pins and open_pins_supply: the
+       settled output moves by under 0.1 uV and the supply current by
+       0.001 uA at every corner.
    * - DR-23
      - Statements that the runs did not support: the datasheet's error
        figures above the readout's range; its Monte Carlo without the
@@ -260,7 +278,9 @@ schematics), and the corner is named.
        against the settling at the tester's load, the dark window is set
        from the input range, the README describes sweep_power.sp, and
        design notes 2.25 gives 1.9 ns.
-     - STATEMENT_COVER
+     - datasheet sections 5 to 8, README and design notes 2.25, on the
+       sign-off run of 318397e and ``make model-records`` and
+       ``make tester`` on it.
    * - DR-24
      - No wire loads on det, rfn, ptcn and ptcr. The tap ratio makes the
        responsivity fall by about 4.4% for each fF on det, and the drawn
@@ -272,4 +292,7 @@ schematics), and the corner is named.
        estimated wire loads from the planned floorplan (3 fF on rfn, 2 fF
        on ptcn, 3 fF on ptcr, 6 fF on det) until it is drawn whole
        (design notes 2.34 and 2.35).
-     - WIRE_COVER
+     - s11 bench with the estimates: -17.1 dB at ff_hot. rf bench: 1439
+       V/W at ff_hot. S11 stays below -8 dB for 0 to about 8.5 fF on rfn,
+       and 0 to 40 fF on det moves the responsivity by 0.05% (design notes
+       2.35, scratch runs).

@@ -182,8 +182,10 @@ def main(argv=None):
                                         "range_low_dbm", "shift_m20_mv"], range_rows)
 
     power_rows = power_record(typical, load_points(Path(arguments.points) / "tt"))
+    # The model stops where the swing runs off the top of a device's swept
+    # curve (printed above). The curve's file holds the powers it reached.
     write_csv(out / "responsivity_power.csv", ["power_dbm", "model_vpw", "transistor_vpw"],
-              [row[:3] for row in power_rows])
+              [row[:3] for row in power_rows if np.isfinite(row[1])])
     write_csv(out / "error_power.csv", ["power_dbm", "error_pct", "in_range"],
               [(row[0], row[3], row[4]) for row in power_rows])
     temperature_rows = temperature_record(typical, transistors)

@@ -36,7 +36,7 @@ design failure and its fix, are doc/design_notes.rst.
                [stub]           detector NMOS      tin -[gate]-[divider, 0.1]-[gain gate]-+
                   |              (6 uA)                                           |        |
                   +-[cmim]-+ ptcn    |             vref -[offset gate]------------+        |
-                           |         foot -[1.9 kohm || 1 pF]- vss                +-> (+)  |
+                           |         foot -[1.65 kohm || 1 pF]- vss               +-> (+)  |
               PTC NMOS ----+-[PTC line]- ptcr -[1 pF]                                amp --+-- vout -[100 k]- tout
               (70 uA)                |                                fb ----> (-)         |
                                      |                                 |                   |
