@@ -36,11 +36,12 @@ the reason.
 |                         |                | two-finger units)| 215 uW at tt against 250 uW (power bench).  |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | detector tap k          | 0.35 to 0.5    | about 0.55       | 24 fF against the two-finger detector       |
-|                         |                | (24 fF)          | restores the responsivity that the larger   |
-|                         |                |                  | detector took (2.15).                       |
+|                         |                | (24 fF), higher  | restores the responsivity that the larger   |
+|                         |                | behind the feed  | detector took (2.15). The feed took the     |
+|                         |                |                  | outer wiring off the node (2.34).           |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | detector and replica    | on vss, or a   | common foot,     | The pedestal would have added nine times    |
-| common mode             | pedestal under | 1.9 kohm rppd    | its drift to the output. The foot lifts     |
+| common mode             | pedestal under | 1.65 kohm rppd   | its drift to the output. The foot lifts     |
 |                         | R1             | and 1 pF cmim    | detector and replica alike (2.15).          |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | input pair              | large W/L      | 240u/1u          | 40 mV less V_SG than 120u/2u on the same    |

@@ -130,7 +130,8 @@ of the later run for every row.
      - Dark output window at ff_hot: on d825c91 the dark output of a die
        3 sigma low was 0.139 V, so it saturated the output stage at -25 dBm.
      - high
-     - Detector and replica stand on one foot (1.9 kohm rppd bypassed by
+     - Detector and replica stand on one foot (1.9 kohm rppd, 1.65 kohm
+       since the feeds of DR-24, bypassed by
        1 pF), which lifts both by about 0.1 V. The detector has two fingers
        and the replica eight two-finger units, which lowers the dark
        mismatch. The input pair is 240u/1u, which gives back 40 mV of input
@@ -203,7 +204,9 @@ of the later run for every row.
        sit in moderate inversion and R1 falls to about 170 kohm at ff_hot.
      - low
      - None. The specification's 2% holds with room.
-     - gain bench: 0.73% at ff_hot against 2%.
+     - gain bench: 0.73% at ff_hot against 2%. On 318397e the replica's
+       feeds (DR-24) add 5/8 kohm to its impedance, and the error is 1.01%
+       at ff_hot.
    * - DR-19
      - The low tin pair (0.20/0.23 V) puts vout = tin + 10 V_os near the
        output NMOS's knee at ff_hot on a die with a low offset.
