@@ -5,7 +5,8 @@ sapdet range bench
 * A current drawn from the detector node into the common foot moves the
 * detector as RF does, with the foot's current held. The chord gain of the
 * readout against its small-signal gain gives the largest detector shift
-* that the output passes within 1%.
+* that the output passes within 1%, read by the same reading as the model
+* bench's.
 
 .param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35 inject=0
 
@@ -28,39 +29,11 @@ let detector = v(det) - v(xdut.xdet.foot)
 let readout = v(vout) - v(vref)
 let dark_vout = v(vout)[0]
 
-* ---- range reading ----
-let shift = detector[0] - detector
-let change = readout[0] - readout
-let points = length(shift)
-let small_gain = change[1]/shift[1]
-let limit = 0.01
-let range = -1
-let index = 1
-while index < points
-  let error = abs(change[index]/(small_gain*shift[index]) - 1)
-  if error > limit
-    let before = abs(change[index-1]/(small_gain*shift[index-1]) - 1)
-    if index = 1
-      let before = 0
-    end
-    let fraction = (limit - before)/(error - before)
-    let range = shift[index-1] + fraction*(shift[index] - shift[index-1])
-    break
-  end
-  let index = index + 1
-end
-let range_mv = 1000*range
-let gain_small = small_gain
-if range > 0
-  echo range_mv = $&range_mv
-end
-echo small_signal_gain = $&gain_small
-* ---- end of range reading ----
-
-let floor_index = index
-let vout_at_range = v(vout)[floor_index]
+* the reading is made by models/read_range.py from these two sweeps
+set wr_singlescale
+wrdata range_detector.txt detector
+wrdata range_readout.txt readout
 echo dark_vout_v = $&dark_vout
-echo vout_at_range_v = $&vout_at_range
 .endc
 
 .end

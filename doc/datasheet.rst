@@ -22,13 +22,15 @@ readout at wafer sort, and the tester reads the outputs through two access
 pins of 100 kohm.
 
 Every figure in this datasheet is an ngspice simulation on the kit's models
-or a result of the kit's stock OpenROAD flow. A figure marked *extracted*
-comes from a run in which every drawn analog block (detector, PTC network,
-bias bank, op-amp, feedback string and test mux) was simulated from its
-extracted layout, with the input lines, the mode decoder's cells and the
-estimated wiring between the blocks from their schematics. Signoff labels
-such runs "schematic", because the lines and decoder have no layout of
-their own here. A
+or a result of the kit's stock OpenROAD flow. A channel figure marked
+*schematic* comes from a run in which every drawn analog block (detector,
+PTC network, bias bank, op-amp, feedback string and test mux) was simulated
+from its extracted layout, with the input lines, the mode decoder's cells
+and the estimated wiring between the blocks from their schematics. The
+sign-off marks such a run schematic, because the lines and the decoder have
+no layout of their own here and the core is not drawn whole. A figure
+marked *extracted* comes from a block's own configuration, in which that
+block alone is extracted. A
 figure marked *model* comes from the Python model of section 7. The run that
 made each figure is named beside it. Nothing here has been measured on
 silicon.
@@ -138,40 +140,40 @@ row of the specification is given in the following table.
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| responsivity, 41 GHz,    | >= 400 V/W        | 1439 V/W (1672 at tt, 1770 | ff_hot  | extracted | rf        |
+| responsivity, 41 GHz,    | >= 400 V/W        | 1439 V/W (1672 at tt, 1770 | ff_hot  | schematic | rf        |
 | -25 dBm, detector to     |                   | at ss_cold)                |         |           |           |
 | replica                  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| responsivity drift from  | within 15%        | 12.4%                      | tt      | extracted | drift     |
+| responsivity drift from  | within 15%        | 12.4%                      | tt      | schematic | drift     |
 | 27 C, 0 to 100 C         |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | extracted | s11       |
+| input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | schematic | s11       |
 | to 42.5 GHz              |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| amplifier offset before  | within 4.5 mV     | -1.01 mV (mean and 3       | tt      | extracted | offset    |
+| amplifier offset before  | within 4.5 mV     | -1.01 mV (mean and 3       | tt      | schematic | offset    |
 | trim, input-referred     |                   | sigma, 30 samples)         |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply rejection at 100  | >= 30 dB          | 55.1 dB                    | tt      | extracted | psrr      |
+| supply rejection at 100  | >= 30 dB          | 55.1 dB                    | tt      | schematic | psrr      |
 | kHz                      |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | extracted | gain      |
+| test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | schematic | gain      |
 | normal-mode gain         |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | extracted | power     |
+| supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | schematic | power     |
 | included                 |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 13916 V/W                  | tt      | extracted | rf        |
+| channel output over      | >= 3800 V/W       | 13916 V/W                  | tt      | schematic | rf        |
 | power, -25 dBm, at tt    |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 12059 V/W                  | ff_hot  | extracted | rf        |
+| channel output over      | >= 3800 V/W       | 12059 V/W                  | ff_hot  | schematic | rf        |
 | power, -25 dBm           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| phase margin of the      | >= 60 deg         | 64.9 deg (gain mode, ADC   | ff_hot  | extracted | loop      |
+| phase margin of the      | >= 60 deg         | 64.9 deg (gain mode, ADC   | ff_hot  | schematic | loop      |
 | readout loop             |                   | alone; 67.1 with the       |         |           |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model against            | <= 10%            | 0.81%                      | ss_cold | model,    | model     |
-| transistors, output at   |                   |                            |         | extracted |           |
+| transistors, output at   |                   |                            |         | schematic |           |
 | -25 dBm                  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |
@@ -183,10 +185,10 @@ row of the specification is given in the following table.
 | mode decoder routing and | 0                 | 0                          |         | routed    | flow      |
 | antenna violations       |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | extracted | noise     |
+| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | schematic | noise     |
 | (stretch)                |                   | from .noise                |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| output disturbance from  | <= 1 mV           | 4.57 mV, not met           | ss_cold | extracted | disturb   |
+| output disturbance from  | <= 1 mV           | 4.57 mV, not met           | ss_cold | schematic | disturb   |
 | the chip's logic         |                   |                            |         |           |           |
 | (stretch)                |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -196,33 +198,33 @@ The project holds rows of its own, given in the following table.
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| readout error 1 us after | within 1%         | -0.45%                     | ss_cold | extracted | step      |
+| readout error 1 us after | within 1%         | -0.45%                     | ss_cold | schematic | step      |
 | a 100 nA step            |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output, mean less 3 | >= 0.23 V         | 0.262 V (30 samples)       | ff_hot  | extracted | offset    |
+| dark output, mean less 3 | >= 0.23 V         | 0.262 V (30 samples)       | ff_hot  | schematic | offset    |
 | sigma                    |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | extracted | offset    |
+| input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | schematic | offset    |
 | source-drain voltage,    |                   |                            |         |           |           |
 | mean less 3 sigma        |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark offset moved from   | within 63 uV      | -344 uV (30 samples), not  | tt      | extracted | darkdrift |
+| dark offset moved from   | within 63 uV      | -344 uV (30 samples), not  | tt      | schematic | darkdrift |
 | 27 C at 0 or 100 C,      |                   | met                        |         |           |           |
 | input-referred           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model's drift from 27 C  | <= 15%            | 13.4%                      | ss_cold | model     | model     |
 | at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input range: detector    | >= 15.5 mV at     | 17.8 mV at ff_hot, 32.3 at | each    | extracted | range     |
+| input range: detector    | >= 15.5 mV at     | 17.8 mV at ff_hot, 32.3 at | each    | schematic | range     |
 | shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.0 at ss_cold (30    |         |           |           |
 | of the small-signal      | tt, 19.7 at       | samples)                   |         |           |           |
 | gain, mean less 3 sigma  | ss_cold           |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output with tm0 and | within 1 mV       | 0.09 uV                    | ss_cold | extracted | openpins  |
+| dark output with tm0 and | within 1 mV       | 0.09 uV                    | ss_cold | schematic | openpins  |
 | tm1 open, against both   |                   |                            |         |           |           |
 | driven low               |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply current with tm0  | within 1 uA       | 0.001 uA                   | ff_hot  | extracted | openpins  |
+| supply current with tm0  | within 1 uA       | 0.001 uA                   | ff_hot  | schematic | openpins  |
 | and tm1 open, against    |                   |                            |         |           |           |
 | both driven low          |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -299,7 +301,8 @@ named runs at tt, and each names its run and commit in its caption.
 The responsivity curves take the model's line and the transistors' points
 from ``make model-records`` (section 7). The transistor points are the
 detector-to-replica fall in a 30 ns transient of the whole channel in offset
-mode, less a dark run of the same deck, with the drawn blocks extracted.
+mode, less a dark run of the same deck, with the drawn blocks extracted
+and the lines and decoder schematic.
 
 .. figure:: responsivity_power.png
 

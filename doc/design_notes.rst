@@ -492,7 +492,9 @@ the small-signal gain times the shift), since that is the error of a power
 estimate. Its rows hold the 3 sigma low die of 30 samples at each corner to
 the detector's shift at -20 dBm there. The model bench runs the same sweep
 on the channel and holds its output at the edge of that window
-(sapdet_model.Readout.range_v). The gain of 10 is kept.
+(sapdet_model.Readout.range_v). Both read the sweep with one function
+(readings.input_range), which the range bench calls after each run through
+models/read_range.py, so the reading is written once. The gain of 10 is kept.
 
 2.32 Tester's meter on the loop
 -------------------------------
