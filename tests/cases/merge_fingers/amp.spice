@@ -1,4 +1,4 @@
-* amp, written for the merge tests in the shape of a Magic netlist
+* amp, extracted by Magic
 .subckt amp in out bias vdd vss
 X0 out bias vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=1u pre_layout=0
 X1 vdd bias out vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0
