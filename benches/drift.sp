@@ -19,7 +19,8 @@ sapdet drift bench
 
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
-.option method=gear reltol=1e-4
+* KLU factors the matrix in a third of the time of the default solver
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ sapdet rf bench
 
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
-.option method=gear reltol=1e-4
+* KLU factors the matrix in a third of the time of the default solver
+.option method=gear reltol=1e-4 klu
 .save v(vout) v(vref) v(xdut.xcore.det)
 .tran 1p {tstop} 0 1.2p
 

@@ -9,10 +9,12 @@ MERGED_SPICE := $(MERGED:%=build/merged/%.spice)
 
 merged: $(MERGED_SPICE)
 
-# The detector's and replica's fingers stay apart. The kit draws l and w
-# once for each instance, so copies of one finger would share a draw that
-# separate fingers average, and the dark residue would read wider.
-KEEP_sapdet_detector := detrf rep1 rep2 rep3 rep4 rep5 rep6 rep7 rep8
+# The detector's two fingers stay apart. The kit draws l and w once for
+# each instance, so copies of one finger would share a draw that separate
+# fingers average, and the dark residue would read wider. Each replica unit's
+# two fingers are merged, since the eight units still average eight draws
+# and the RF model of every finger is the bench's largest cost.
+KEEP_sapdet_detector := detrf
 
 # Each block's own configuration extracts it, because the channel's
 # configuration names these files as its extracted netlists.

@@ -242,6 +242,7 @@ def transient_deck(power_dbm, reltol=None):
 .param frf=41g prf={power} ton=2n tramp=2n
 .include {ROOT / 'benches' / 'rf_drive.inc'}
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
+.option klu
 
 .control
 set num_threads=1
