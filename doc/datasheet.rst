@@ -130,7 +130,7 @@ difference.
 =============================
 
 The characteristics below come from the sign-off run that ``.ci/run`` made
-on a fresh clone of commit 318397e (``signoff run signoff/sapdet.toml``),
+on a fresh clone of commit 45c06be (``signoff run signoff/sapdet.toml``),
 at the corners tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
 passives) and ff_hot (ff, 1.32 V, 100 C, bcs passives), unless a row names
 another run. The figure is the worst over the corners, with its corner. A
@@ -150,7 +150,7 @@ row of the specification is given in the following table.
 | input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | schematic | s11       |
 | to 42.5 GHz              |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| amplifier offset before  | within 4.5 mV     | -1.01 mV (mean and 3       | tt      | schematic | offset    |
+| amplifier offset before  | within 4.5 mV     | -1.46 mV (mean and 3       | tt      | schematic | offset    |
 | trim, input-referred     |                   | sigma, 30 samples)         |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | supply rejection at 100  | >= 30 dB          | 55.1 dB                    | tt      | schematic | psrr      |
@@ -201,26 +201,26 @@ The project holds rows of its own, given in the following table.
 | readout error 1 us after | within 1%         | -0.45%                     | ss_cold | schematic | step      |
 | a 100 nA step            |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output, mean less 3 | >= 0.23 V         | 0.262 V (30 samples)       | ff_hot  | schematic | offset    |
+| dark output, mean less 3 | >= 0.23 V         | 0.291 V (30 samples)       | ff_hot  | schematic | offset    |
 | sigma                    |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | schematic | offset    |
 | source-drain voltage,    |                   |                            |         |           |           |
 | mean less 3 sigma        |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark offset moved from   | within 63 uV      | -344 uV (30 samples), not  | tt      | schematic | darkdrift |
+| dark offset moved from   | within 63 uV      | -347 uV (30 samples), not  | tt      | schematic | darkdrift |
 | 27 C at 0 or 100 C,      |                   | met                        |         |           |           |
 | input-referred           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model's drift from 27 C  | <= 15%            | 13.4%                      | ss_cold | model     | model     |
 | at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input range: detector    | >= 15.5 mV at     | 17.8 mV at ff_hot, 32.3 at | each    | schematic | range     |
-| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.0 at ss_cold (30    |         |           |           |
+| input range: detector    | >= 15.5 mV at     | 18.1 mV at ff_hot, 32.6 at | each    | schematic | range     |
+| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.4 at ss_cold (30    |         |           |           |
 | of the small-signal      | tt, 19.7 at       | samples)                   |         |           |           |
 | gain, mean less 3 sigma  | ss_cold           |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output with tm0 and | within 1 mV       | 0.09 uV                    | ss_cold | schematic | openpins  |
+| dark output with tm0 and | within 1 mV       | 0.03 uV                    | ss_cold | schematic | openpins  |
 | tm1 open, against both   |                   |                            |         |           |           |
 | driven low               |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -231,8 +231,9 @@ The project holds rows of its own, given in the following table.
 
 The dark offset left after the 27 C reading is not met. Its best figure
 after four recorded attempts was -330 uV at the 3 sigma end (sign-off run
-of a1ed209), and it reads -344 uV here (mean -72 uV, sigma 91 uV), against
-63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. The
+of a1ed209), and it reads -347 uV here (mean -52 uV, sigma 98 uV; sigma
+97 uV over 300 samples at tt in a run of the darkdrift bench alone, design
+notes 2.38), against 63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. The
 detector's own mismatch against the replica dominates. Section 7 carries it
 into the power estimate's error. The supply disturbance row is a stretch
 goal and is not met either.
@@ -240,7 +241,7 @@ goal and is not met either.
 The input range is the largest detector shift that the output passes within
 1% of its small-signal gain, read as the chord (range bench, a current drawn
 from det into the foot). From the detector's transistor points (the power
-points of section 7, on b9dbbe4) it corresponds to the available powers in
+points of section 7, on 45c06be) it corresponds to the available powers in
 the following table.
 
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
@@ -248,21 +249,24 @@ the following table.
 |         | (mV)            | mean die       | less 3 sigma    | 3 sigma die    | -20 dBm (mV)      |
 |         |                 | (dBm)          | (mV)            | (dBm)          |                   |
 +=========+=================+================+=================+================+===================+
-| tt      | 42.3            | -16.6          | 32.3            | -17.7          | 18.3              |
+| tt      | 42.4            | -16.5          | 32.6            | -17.6          | 18.3              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
-| ss_cold | 51.0            | -16.1          | 41.0            | -17.0          | 19.7              |
+| ss_cold | 51.1            | -16.1          | 41.4            | -16.9          | 19.7              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
-| ff_hot  | 28.2            | -17.6          | 17.8            | -19.4          | 15.5              |
+| ff_hot  | 28.4            | -17.5          | 18.1            | -19.4          | 15.5              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
 
 Above its range the output leaves its 1% window and then clips near 0.05 V
 (tt) to 0.09 V (ff_hot), so the chip must treat a reading past the range as
 out of range and not as a power. Every die holds -20 dBm at every corner.
 
-The dark reading itself, which the tester stores, has a mean of -0.56 mV
-and a sigma of 3.56 mV input-referred at tt (offset bench, 30 samples), so
-vout - vref dark lies within -107 to +101 mV at mean and 3 sigma. The
-amplifier's own offset has a sigma of 0.32 mV at every corner.
+The dark reading itself, which the tester stores, has a mean of +0.91 mV
+and a sigma of 3.12 mV input-referred at tt (offset bench, 30 samples), so
+vout - vref dark lies within -84 to +103 mV at mean and 3 sigma. The
+amplifier's own offset has a sigma of 0.47 mV at every corner. Over 300
+samples at tt (a run of the offset bench alone, design notes 2.38) the
+two sigmas read 3.49 and 0.45 mV, so the dark reading's 3 sigma end lies
+near 105 mV at the output.
 
 Each drawn block is signed off on its own configuration, with zero DRC
 errors and an LVS match and one row on a short bench in which only the block
@@ -311,7 +315,7 @@ and the lines and decoder schematic.
    The rise above -30 dBm is the PTC diode's compression, which lets the
    node swing further. The model stops at -14 dBm, where the swing runs off
    the top of the swept curves, and the readout's range ends near
-   -16.6 dBm (section 5).
+   -16.5 dBm (section 5).
 
 .. figure:: responsivity_temperature.png
 
@@ -355,14 +359,15 @@ block alone is driven at 41 GHz for 12 ns, and its fall over the fall that
 its own DC curve predicts at the same swing (1.06 to 1.08) scales the
 detector's fall. The channel's output at -25 and -35 dBm is then
 predicted, and the model agrees with the transistors within 0.81% at
--25 dBm at every corner (sign-off run of 318397e), and within 1.0% at 0
-and 100 C at tt (``make model-records`` on 318397e). Its noise-equivalent
+-25 dBm at every corner (sign-off run of 45c06be), and within 1.01% at 0
+and 100 C at tt (``make model-records`` on 45c06be). Its noise-equivalent
 power at 10 kHz is 97 pW/rtHz at tt, against the noise bench's estimate of
 98 pW/rtHz.
 
 The following table gives the estimate's error against power at 27 C with
-the single calibration at -25 dBm (model, tt, ``make model-records``). It
-ends at the readout's input range at tt (-16.6 dBm on a mean die).
+the single calibration at -25 dBm (model, tt, ``make model-records`` on
+45c06be). It ends at the readout's input range at tt (-16.5 dBm on a mean
+die).
 
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
 | Power (dBm)         | -45   | -40   | -35   | -30   | -25   | -20   | -18   | -17   |
@@ -371,17 +376,20 @@ ends at the readout's input range at tt (-16.6 dBm on a mean die).
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
 
 The error against temperature at -25 dBm comes from a seeded Monte Carlo of
-10000 dies on the model (seed 20261223). Each die draws the following.
+10000 dies on the model (seed 20261223, ``make model-records`` on
+45c06be). Each die draws the following.
 
 - Its dark residue, taken as its value at 100 C and scaled in proportion to
-  the step from 27 C, from the darkdrift bench's spread (mean -72 uV, sigma
-  91 uV input-referred, 30 samples, sign-off run of 318397e).
-- Its normal-mode gain against the nominal gain, with a sigma of 0.34%, which
-  takes the gain bench's normal gain at ff_hot (1.03% below tt) as 3 sigma.
+  the step from 27 C, from the darkdrift bench's spread (mean -52 uV, sigma
+  98 uV input-referred, 30 samples, sign-off run of 45c06be).
+- Its normal-mode gain against the nominal gain, with a sigma of 0.35%, which
+  takes the gain bench's normal gain at ff_hot (1.04% below tt, sign-off
+  run of 45c06be) as 3 sigma.
   The test gain's difference from the normal gain is systematic and is not
   drawn.
-- Its responsivity at 27 C over process, with a sigma of 1.03%, which takes
-  the drift bench's 27 C responsivity at ff_hot (3.1% below tt) as 3 sigma.
+- Its responsivity at 27 C over process, with a sigma of 1.02%, which takes
+  the drift bench's 27 C responsivity at ff_hot (3.07% below tt, sign-off
+  run of 45c06be) as 3 sigma.
 - Its reference current's error, with a sigma of 1% (the pin's 3%), which
   moves the responsivity by -0.84 times as much (scratch runs of the drift
   bench at tt with iref 3% high).
@@ -395,29 +403,31 @@ The results are given in the following table.
 | Temperature (C)  | Drift alone    | Mean      | Sigma     | 99.73% of dies    |
 |                  | (%)            | (%)       | (%)       | within (%)        |
 +==================+================+===========+===========+===================+
-| 0                | +6.0           | +5.5      | 1.7       | 10.3              |
+| 0                | +6.0           | +5.6      | 1.7       | 10.5              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 25               | +0.4           | +0.3      | 1.5       | 4.7               |
+| 25               | +0.4           | +0.4      | 1.5       | 4.7               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 50               | -4.6           | -4.2      | 1.5       | 8.5               |
+| 50               | -4.6           | -4.3      | 1.5       | 8.6               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 75               | -9.1           | -8.3      | 1.8       | 13.1              |
+| 75               | -9.1           | -8.5      | 1.8       | 13.5              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 100              | -13.3          | -11.9     | 2.2       | 17.9              |
+| 100              | -13.3          | -12.3     | 2.3       | 18.6              |
 +------------------+----------------+-----------+-----------+-------------------+
 
-At 100 C each source alone contributes as in the following table.
+At 100 C each source alone contributes as in the following table (the same
+Monte Carlo with one source drawn at a time, a scratch run on the records
+of 45c06be).
 
 +-------------------------------+--------------------------------+--------------------------+
 | Source                        | Size                           | Error of the estimate    |
 +===============================+================================+==========================+
 | responsivity drift            | model at tt, -25 dBm           | -13.3%                   |
 +-------------------------------+--------------------------------+--------------------------+
-| dark residue                  | -72 uV mean, 91 uV sigma       | +1.4% mean, 1.7% sigma   |
+| dark residue                  | -52 uV mean, 98 uV sigma       | +1.0% mean, 1.9% sigma   |
 +-------------------------------+--------------------------------+--------------------------+
-| readout gain                  | 0.34% sigma                    | 0.30% sigma              |
+| readout gain                  | 0.35% sigma                    | 0.30% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
-| responsivity over process     | 1.03% sigma at 27 C            | 0.89% sigma              |
+| responsivity over process     | 1.02% sigma at 27 C            | 0.88% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
 | reference current             | 1% sigma, slope -0.84          | 0.73% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
@@ -471,8 +481,9 @@ bench's. The readings settle on the access pins' 100 kohm and 200 pF
    settles within 0.1 mV in 113 us (tt) and 116 us (slow_cold), and repeats
    the power-up reading within 0.02 uV. The dark reading holds the
    detector's mismatch against the replica, which offset mode cannot see.
-   It must lie within +-125 mV, which is 3.5 sigma of the dark spread of
-   section 5 (30 samples). Each mV of input-referred dark offset below the
+   It must lie within +-125 mV, which is 4.0 sigma of the dark spread of
+   section 5 (30 samples) and 3.6 sigma of its spread over 300 samples at
+   tt (3.49 mV input-referred, a run of the offset bench alone on 45c06be). Each mV of input-referred dark offset below the
    mean takes 1 mV off the input range, and a die at -125 mV keeps about
    16 mV of range at ff_hot against the 15.5 mV of detector shift at
    -20 dBm there. A die outside the window has a detector or replica far
@@ -567,7 +578,7 @@ The integrator must provide the following.
 - Supply: vdd at 1.08 to 1.32 V, with local decoupling and a quiet return to
   vss. With the chip's logic on the same supply through 0.5 ohm and 1 nH,
   the output moved by up to 4.57 mV at ss_cold (disturb bench, sign-off run
-  of 318397e), above the 1 mV stretch goal.
+  of 45c06be), above the 1 mV stretch goal.
 - The ADC's input on vout and vref must draw no DC current and load each pin
   with at most 2 pF. The tester's probe goes on tout and tref only.
 - tin is left open in mission mode. tm0 and tm1 may be left open, which

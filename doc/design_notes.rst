@@ -611,8 +611,8 @@ falls from 72 to 8.3 uA, the model's responsivity at tt rises from 1687 to
 2508 V/W and its drift from 13.3 to 18.3% (model_drift, 18.3 to 18.4% at
 every corner).
 
-2.38 Whole-channel transient spent its time on Magic's fingers
---------------------------------------------------------------
+2.38 Whole-channel transient spent its time on device evaluation
+-----------------------------------------------------------------
 Magic extracts one device per finger, so the rf bench simulated 214 MOS
 instances on a121243: 166 from the four blocks then drawn and 48 from the
 schematics of the mode decoder and the bias bank. Of these, 34 ran the
@@ -648,21 +648,85 @@ string drawn, extracted and merged, the rf bench took 1029, 951 and 948 s of
 analysis time at tt, ss_cold and ff_hot, against 1374 to 1405 s in the CI
 run of a121243 on the same 8 cores. That is 1.4 times as fast, short of the
 factor of two that was the aim. The standalone sign-off run of b9dbbe4,
-with a plain replica, took 625 and 633 s at ss_cold and ff_hot. The 16
-replica fingers on the RF model are the largest remaining cost. Merging
-each unit's two fingers, or a rectification run that reads the detector
-against its foot so that the replica can take the plain model again, are
-the next steps; neither was run. The whole ``.ci/run`` took 1424 s, inside
-its 30 minutes.
+with a plain replica, took 625 and 633 s at ss_cold and ff_hot. The whole
+``.ci/run`` took 1424 s.
+
+The transient of 3ae0d56 was then profiled at tt (scratch copy of the rf
+bench cut to 20 ns, with ngspice's accounting, and perf over its first
+5 ns). The channel held 78 MOS instances on 1436 equations. Twenty of them
+ran the RF model (the detector's two fingers, the replica's sixteen and the
+PTC diode's two merged groups), and each added about 24 equations more
+than the plain model. The 20 ns took 24,739 accepted and 8,232 rejected
+time points and 88,762 iterations in 85 s, of which device evaluation took
+53 s, the default sparse solver's factorisation 24 s and its solves 4 s.
+perf gave the plain PSP model 43% of the samples, ngspice's own code 22%,
+the maths library 14%, the RF (non-quasi-static) PSP model 13% and the
+kit's resistor model 3%. Most of the plain model's share is the mode
+decoder, whose six cells hold 32 of the 58 plain devices and are evaluated
+at every iteration although they hold still in the rf bench.
+
+Two changes that leave the circuit and its readings as they were took the
+20 ns from 85 to 49 s. KLU (``.option klu``) in the rf bench, the drift
+bench and the model bench's channel transients factors the matrix in 7 s
+against 24 s, on the same time points within 0.05% and with readings equal
+within 1 part in 1e4. Each replica unit's two fingers are now merged into
+two copies of one finger, which the merger writes after turning the second
+finger so that its drain and source diffusions match the first (the PSP
+model is symmetric in drain and source). That takes eight RF instances and
+387 equations off. The detector's two fingers stay apart. The eight units
+still draw eight times, and each draw of threshold and mobility keeps the
+spread of the unit's whole area (the kit divides its sigma by the square
+root of m w l). Only the kit's draws of l and w (2 and 4 nm) are shared by
+a unit's two fingers, which makes the replica's share of the dark offset
+slightly pessimistic. A netlist change redraws every mismatch sample
+(2.19), so the sign-off's 30 samples cannot show the merge's effect: the
+darkdrift bench read -347 uV at 3 sigma (sigma 98 uV) on 45c06be against
+-344 uV (91 uV) on 3ae0d56, and the offset bench's amplifier offset -1.46
+against -1.01 mV, although the replica's fingers do not enter the
+amplifier. Both benches were therefore run over 300 samples at tt on both
+commits (``signoff sim ... offset darkdrift --corner tt --samples 300``,
+scratch folders). The residue's sigma read 97.1 uV on 45c06be against
+98.2 uV on 3ae0d56 (mean -51 against -59 uV), the amplifier offset's sigma
+0.446 against 0.433 mV, and the dark detector-to-replica offset's sigma
+3.49 against 3.19 mV. The standard error of a sigma from 300 samples is
+about 4%, so only the dark offset's 9% rise may be the shared draws of l
+and w, as expected in the pessimistic direction, and the residue does not
+move. The 30-sample figures of 3ae0d56 were low draws. Every mismatch row
+still holds at its corner in the sign-off run of 45c06be.
+
+The full rf bench at tt then took 596 s of analysis time against 972 s on
+3ae0d56 (scratch runs of the bench's own deck on the same machine, with
+other runs beside it) and 628 s of wall time through ``signoff sim``, and
+read exactly as before: responsivity 1672.16 V/W, output 13916.4 V/W,
+out_creep_pct 12.07% and vout_min 0.427 V. The drift bench at tt read
+12.39% in 201 s, and the model bench at tt took 82 s against 123 s with
+the model's agreement at 0.683% in both.
+
+In the ``.ci/run`` of a fresh clone of 45c06be on 8 cores the rf bench
+took 612, 610 and 601 s of analysis time at tt, ss_cold and ff_hot, against
+1374 to 1405 s on a121243 (2.25 times as fast) and 993 to 1048 s on
+3ae0d56. It read 1672.16, 1769.84 and 1439.25 V/W of responsivity and
+13916, 14096 and 12059 V/W of output, equal at the four figures that the
+datasheet gave for 318397e (1672, 1770 and 1439 V/W; 13916 and 12059 V/W). The channel's sign-off took 616 s for its rows and 171 s for its
+three faults, and the whole ``.ci/run`` 982 s of wall time.
+
+A shorter largest step did not pay. With 1.0, 0.8, 0.7 and 0.6 ps in place
+of 1.2 ps, the rejected time points fell from 8,216 to 1,033 over 20 ns,
+but the accepted ones rose, and the 20 ns took 48.6, 48.5, 50.2 and 54.4 s
+against 48.9 s. The responsivity read 0.1 to 0.9% higher with the finer
+step, which is gear's damping of 2.24. The step stays at 1.2 ps, so the
+rf bench measures what it did.
 
 Merging into one device with ng was dropped, because the kit's fringe term
 (cfrw = 2e-16/ng) took 2.7% off the input pair's gate capacitance and moved
-output_vpw by -0.3 to +0.5%. The detector's and replica's fingers stay
-apart, because m copies share the kit's draw of l and w for an instance,
-which raised the dark residue's sigma from 89.9 to 113.3 uV. The bias bank's
-units are merged all the same (its mirrors share one gate net), so the
-mirrors' share of the dark offset is drawn as one finger's, which is
-pessimistic.
+output_vpw by -0.3 to +0.5%. The detector's fingers stay apart, because m
+copies share the kit's draw of l and w for an instance and the detector's
+own mismatch dominates the dark residue (2.10). An earlier merge of both
+the detector's and the replica's fingers read the residue's sigma at
+113.3 uV against 89.9 uV (30 samples each, on a redraw, so sampling spread
+is part of the rise). The bias bank's units are merged all the same
+(its mirrors share one gate net), so the mirrors' share of the dark offset
+is drawn as one finger's, which is pessimistic.
 
 3. Records outside the sign-off run
 ===================================
@@ -739,40 +803,41 @@ at 0 and 100 C, the power points (the model bench's transient at eight
 powers, each with reltol scaled to its shift and less a dark run) at tt,
 ss_cold and ff_hot, and then models/records.py, which writes
 build/records/responsivity_power.csv, responsivity_temperature.csv,
-error_power.csv, error_budget.csv and input_range.csv. The model runs and
-records.py ran on 318397e and the power points on b9dbbe4, which differs
-from it in the foot resistor and the replica's model, neither of which moves
-the detector-to-replica fall in the channel by more than 0.2% (2.34 and
-2.38). The power points' bench took about 13 minutes a corner alone and
-passed its 30 minutes with three corners and other runs sharing the
-machine, so it was given 90 minutes. The records at tt are given in the following table.
+error_power.csv, error_budget.csv and input_range.csv. All of it ran on
+45c06be, in the clone whose ``.ci/run`` made the sign-off run of the
+datasheet, and took 9 minutes of wall time (51 minutes of CPU). On
+318397e, before KLU, the power points' bench took about 13 minutes a corner
+alone and passed its 30 minutes with three corners and other runs sharing
+the machine, so it was given 90 minutes. Against the records of 318397e
+with the power points of b9dbbe4, the transistor points moved by at most
+1 V/W and the model's figures not at all. The records at tt are given in the following table.
 
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 | Power (dBm)          | -45    | -40    | -35    | -30    | -25    | -20    | -15    | -10    |
 +======================+========+========+========+========+========+========+========+========+
 | model (V/W)          | 1643   | 1644   | 1647   | 1657   | 1688   | 1774   | 1843   | none   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
-| transistors (V/W)    | 1633   | 1635   | 1640   | 1656   | 1699   | 1834   | 1952   | 1664   |
+| transistors (V/W)    | 1634   | 1636   | 1641   | 1657   | 1699   | 1834   | 1952   | 1664   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 
 The model stops at -14 dBm, where the swing runs off the top of the swept
-curves, and past -16.6 dBm it holds the output at the readout's range, so
+curves, and past -16.5 dBm it holds the output at the readout's range, so
 its -15 dBm figure is a responsivity and not a reading. The transistor
 points at ss_cold are 1714, 1795 and 1967 V/W at -45, -25 and -20 dBm, and
-at ff_hot 1412, 1457 and 1548 V/W. Over temperature at -25 dBm, the model
+at ff_hot 1413, 1457 and 1548 V/W. Over temperature at -25 dBm, the model
 from the 27 C blocks gives 1790, 1688 and 1464 V/W at 0, 27 and 100 C
 against 1773, 1699 and 1500 V/W from transistor runs there, so it reads the
 drift 1.6 points high at 100 C. The model bench at the three temperatures
-agrees with its own transistors within 1.0% at -25 dBm.
+agrees with its own transistors within 1.01% at -25 dBm.
 
 The input range in dBm of the datasheet (section 5) comes from the range
-bench's mean and 3 sigma figures of the sign-off run of 318397e, set
+bench's mean and 3 sigma figures of the sign-off run of 45c06be, set
 against the transistor points' shift with log shift interpolated in dBm.
 The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
-dark residue's mean and sigma from the darkdrift bench of that run (-72 and
-91 uV, 30 samples), the normal-mode gain's and the 27 C responsivity's
-spread over process from its gain and drift benches (0.34% and 1.03%
-sigma), the reference current's 1% sigma with a responsivity slope of
+dark residue's mean and sigma from the darkdrift bench of that run (-51.7
+and 98.3 uV, 30 samples), the normal-mode gain's and the 27 C
+responsivity's spread over process from its gain and drift benches (0.35%
+and 1.02% sigma), the reference current's 1% sigma with a responsivity slope of
 -0.84 (2.35), and the output noise from 100 Hz to 10 kHz (318 uV rms at
 tt). The model's NEP at 10 kHz is 97 pW/rtHz at tt against the noise
 bench's 98. The results are in the datasheet, section 7.
@@ -793,8 +858,10 @@ clamp there.
 
 3.5 Run times
 -------------
-``.ci/run`` on a fresh clone of 318397e took 1424 s of wall time on 8 cores,
-inside its aim of 30 minutes. The channel's sign-off took 1032 s for its
-rows and 225 s for its three faults, and the rf bench, the longest run,
-took 948 to 1029 s of analysis time a corner (2.38). The six block
-configurations take under a minute each.
+``.ci/run`` on a fresh clone of 45c06be took 982 s of wall time on 8 cores,
+inside its aim of 30 minutes (1424 s on 318397e). The packages, the build
+and the tests took under a minute, the channel's sign-off 616 s for its
+rows and 171 s for its three faults, and the six block configurations the
+rest, each under two minutes (the detector's, with its 41 GHz row, the
+longest). The rf bench, the longest run, took 601 to 612 s of analysis time a
+corner (2.38).

@@ -101,13 +101,14 @@ of the later run for every row.
      - Only the rf bench runs the whole channel for long (200 ns). The faults
        are aimed at the step, model and logic benches and at LVS.
      - rf bench: 1848 s of analysis time at tt, 1857 s at ss_cold and
-       1762 s at ff_hot, above the plan's 6 minutes, and 2396 s of wall
-       time for the whole CI run (README, section 5). The CPU target is not
-       met. The model bench compares a 30 ns detector-side transient and
-       takes about 4.5 minutes of wall time a corner. On 318397e, with every analog block
-       extracted and equal fingers merged, the rf bench took 1029, 951 and
-       948 s of analysis time at tt, ss_cold and ff_hot in CI, and the whole
-       ``.ci/run`` 1424 s (design notes 2.38).
+       1762 s at ff_hot on the first extracted leaves, above the plan's 6
+       minutes, and 2396 s of wall time for the whole CI run. The plan's
+       CPU target is not met. On 318397e, with every analog block extracted
+       and equal fingers merged, the rf bench took 1029, 951 and 948 s. On
+       45c06be, with KLU in the channel transients and each replica unit's
+       two fingers merged, it took 612, 610 and 601 s of analysis time at
+       tt, ss_cold and ff_hot with its readings unchanged, and the whole
+       ``.ci/run`` on a fresh clone 982 s (design notes 2.38 and 3.5).
    * - DR-9
      - Responsivity follows 1/I_PTC, and iref had no temperature limit. A
        generator proportional to absolute temperature loses about 20% at

@@ -45,7 +45,38 @@ design failure and its fix, are doc/design_notes.rst.
  sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 (pulled down) -> gate enables
 ```
 
-## 2. Tools and set-up
+## 2. Results
+
+The following table gives the binding rows of the specification from
+`signoff run signoff/sapdet.toml` in the `.ci/run` of a fresh clone of
+45c06be (982 s of wall time). Each figure is the worst over the corners tt,
+ss_cold and ff_hot. The status is as the sign-off prints it, and it labels
+the channel schematic because the input lines and the mode decoder enter as
+netlists beside the six extracted blocks. The run ends in `SIGNOFF OPEN`
+and the channel is not signed off, because the project's own dark_residue
+row is unmet (-347 uV at 3 sigma against 63 uV, recorded out of reach). The
+datasheet, section 5, holds every row.
+
+| Row | Limit | Worst figure | Corner | Status | Run |
+|---|---|---|---|---|---|
+| responsivity, 41 GHz, -25 dBm | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 45c06be |
+| responsivity drift, 0 to 100 C | <= 15% | 12.4% | tt | met on the schematic | drift, 45c06be |
+| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 45c06be |
+| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.46 mV (30 samples) | tt | met on the schematic | offset, 45c06be |
+| supply rejection at 100 kHz | >= 30 dB | 55.1 dB | tt | met on the schematic | psrr, 45c06be |
+| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 45c06be |
+| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 45c06be |
+| channel output over power, tt | >= 3800 V/W | 13916 V/W | tt | met on the schematic | rf, 45c06be |
+| channel output over power | >= 3800 V/W | 12059 V/W | ff_hot | met on the schematic | rf, 45c06be |
+| phase margin of the readout loop | >= 60 deg | 64.9 deg | ff_hot | met on the schematic | loop, 45c06be |
+| model against transistors | <= 10% | 0.81% | ss_cold | met on the schematic | model, 45c06be |
+| mode decoder bench failures | 0 | 0 | | met | logic, 45c06be |
+| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 45c06be |
+| mode decoder violations | 0 | 0 | | met | flow, 45c06be |
+| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 45c06be |
+| output disturbance from the chip's logic (stretch) | <= 1 mV | 4.57 mV | ss_cold | missed on the schematic | disturb, 45c06be |
+
+## 3. Tools and set-up
 
 The project needs the machine's `signoff` command, which is its sign-off: only
 a run whose last line is `SIGNOFF PASS` is signed off. The run of
@@ -78,7 +109,7 @@ read in offset mode over 25 ns). `make curves` draws the datasheet's curves
 and `make layout-picture` the layout picture. Their results are in the design
 notes, section 3, and in the datasheet.
 
-## 3. Repository
+## 4. Repository
 
 | Path | Contents |
 |---|---|
