@@ -231,11 +231,11 @@ The project holds rows of its own, given in the following table.
 
 The dark offset left after the 27 C reading is not met. Its best figure
 after four recorded attempts was -330 uV at the 3 sigma end (sign-off run
-of a1ed209), and it reads -347 uV here (mean -52 uV, sigma 98 uV; sigma
-97 uV over 300 samples at tt in a run of the darkdrift bench alone, design
-notes 2.38), against 63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. The
-detector's own mismatch against the replica dominates. Section 7 carries it
-into the power estimate's error. The supply disturbance row is a stretch
+of a1ed209), and it reads -347 uV here (mean -52 uV, sigma 98 uV), against
+63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. Over 300
+samples at tt its sigma reads 97 uV (schematic, a run of the darkdrift bench
+alone, design notes 2.38). The detector's own mismatch against the replica
+dominates. Section 7 carries it into the power estimate's error. The supply disturbance row is a stretch
 goal and is not met either.
 
 The input range is the largest detector shift that the output passes within
@@ -264,9 +264,9 @@ The dark reading itself, which the tester stores, has a mean of +0.91 mV
 and a sigma of 3.12 mV input-referred at tt (offset bench, 30 samples), so
 vout - vref dark lies within -84 to +103 mV at mean and 3 sigma. The
 amplifier's own offset has a sigma of 0.47 mV at every corner. Over 300
-samples at tt (a run of the offset bench alone, design notes 2.38) the
-two sigmas read 3.49 and 0.45 mV, so the dark reading's 3 sigma end lies
-near 105 mV at the output.
+samples at tt (schematic, a run of the offset bench alone, design notes
+2.38) the two sigmas read 3.49 and 0.45 mV, so the dark reading's 3 sigma
+end lies near 105 mV at the output.
 
 Each drawn block is signed off on its own configuration, with zero DRC
 errors and an LVS match and one row on a short bench in which only the block
@@ -415,8 +415,8 @@ The results are given in the following table.
 +------------------+----------------+-----------+-----------+-------------------+
 
 At 100 C each source alone contributes as in the following table (the same
-Monte Carlo with one source drawn at a time, a scratch run on the records
-of 45c06be).
+Monte Carlo with one source drawn at a time, a scratch run of the model on
+the records of 45c06be).
 
 +-------------------------------+--------------------------------+--------------------------+
 | Source                        | Size                           | Error of the estimate    |
@@ -483,8 +483,9 @@ bench's. The readings settle on the access pins' 100 kohm and 200 pF
    detector's mismatch against the replica, which offset mode cannot see.
    It must lie within +-125 mV, which is 4.0 sigma of the dark spread of
    section 5 (30 samples) and 3.6 sigma of its spread over 300 samples at
-   tt (3.49 mV input-referred, a run of the offset bench alone on 45c06be). Each mV of input-referred dark offset below the
-   mean takes 1 mV off the input range, and a die at -125 mV keeps about
+   tt (3.49 mV input-referred, schematic, a run of the offset bench alone
+   on 45c06be). Each mV of input-referred dark offset below the mean takes
+   1 mV off the input range, and a die at -125 mV keeps about
    16 mV of range at ff_hot against the 15.5 mV of detector shift at
    -20 dBm there. A die outside the window has a detector or replica far
    from its design, or leaves too little range.

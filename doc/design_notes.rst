@@ -653,7 +653,9 @@ with a plain replica, took 625 and 633 s at ss_cold and ff_hot. The whole
 
 The transient of 3ae0d56 was then profiled at tt (scratch copy of the rf
 bench cut to 20 ns, with ngspice's accounting, and perf over its first
-5 ns). The channel held 78 MOS instances on 1436 equations. Twenty of them
+5 ns). This run and every run below simulate the channel as its sign-off
+does, with the six drawn blocks extracted and merged and the input lines
+and mode decoder from their netlists, which the sign-off labels schematic. The channel held 78 MOS instances on 1436 equations. Twenty of them
 ran the RF model (the detector's two fingers, the replica's sixteen and the
 PTC diode's two merged groups), and each added about 24 equations more
 than the plain model. The 20 ns took 24,739 accepted and 8,232 rejected

@@ -13,7 +13,7 @@ merged: $(MERGED_SPICE)
 # each instance, so copies of one finger would share a draw that separate
 # fingers average, and the dark residue would read wider. Each replica unit's
 # two fingers are merged, since the eight units still average eight draws
-# and the RF model of every finger is the bench's largest cost.
+# and every finger on the RF model adds about 24 equations to the rf bench.
 KEEP_sapdet_detector := detrf
 
 # Each block's own configuration extracts it, because the channel's
