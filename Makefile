@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/sapdet.toml
 
-.PHONY: all test rf signoff clean
+.PHONY: all setup test rf signoff clean
 
 all: mode layout merged
 
@@ -15,15 +15,30 @@ include mk/merged.mk
 include mk/flow.mk
 include mk/curves.mk
 include mk/tester.mk
+include mk/crest.mk
+include mk/dark_slot.mk
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+PACKAGES := build/requirements.stamp
+
+setup: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test: all
+test: all $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-rf: all
+rf: all $(PACKAGES)
 	signoff sim $(CONFIG) rf --corner tt
 
 signoff: all
@@ -41,10 +56,14 @@ clean:
 RECORDS   := records/sapdet_records.toml
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: sweep-power crossings drift-seeds layout-picture model-records
+.PHONY: sweep-power crossings drift-seeds layout-picture model-records rf-settled
 
 sweep-power: all
 	signoff sim $(CONFIG) sweep_power --corner tt
+
+# the rf bench's channel run for 1.5 us, about 75 minutes of CPU a corner
+rf-settled: all
+	signoff sim -j 3 --out build/records/rf_settled $(RECORDS) rf_settled --corner tt,ss_cold,ff_hot
 
 # short benches at the crossing corners, then the drift bench there once each
 crossings: all

@@ -5,6 +5,9 @@ sapdet tester bench
 
 .param vdd=1.2
 
+* the tester's meter on each access pin
+.param rmeter=1g
+
 * ------------------------------------------------------------------------------
 * Sequence
 * ------------------------------------------------------------------------------
@@ -17,6 +20,7 @@ sapdet tester bench
 .param toffset  = 300u
 .param tlevel   = 300u
 .param tdark    = 300u
+.param tstore   = 300u
 
 * edges and tester levels
 .param tmode    = 100p
@@ -39,7 +43,8 @@ sapdet tester bench
 .param tstep3   = {tstep2 + tlevel}
 .param tstep4   = {tstep3 + tlevel}
 .param tdarkon  = {tstep4 + tlevel}
-.param tstop    = {tdarkon + tdark}
+.param tstoreon = {tdarkon + tdark}
+.param tstop    = {tstoreon + tstore}
 
 * copies for the control section
 .csparam toffon   = {toffon}
@@ -48,6 +53,7 @@ sapdet tester bench
 .csparam tstep3   = {tstep3}
 .csparam tstep4   = {tstep4}
 .csparam tdarkon  = {tdarkon}
+.csparam tstoreon = {tstoreon}
 .csparam tstop    = {tstop}
 .csparam tcheck   = {tcheck}
 .csparam band     = {band}
@@ -88,11 +94,17 @@ rtin   tins  tin   1k
 cout   vout  0     2p
 cvref  vref  0     2p
 
-* tester's probe and meter on the access pins
+* tester's probe and meter on the access pins. The probe card's relays
+* take the meters off the pins for the last phase, in which the chip's ADC
+* takes the stored dark reading.
 ctout  tout  0     200p
-rtout  tout  0     1g
 ctref  tref  0     200p
-rtref  tref  0     1g
+vrelay relay 0     pwl(0 1 {tstoreon} 1 {tstoreon+tmode} 0)
+stout  tout  mout  relay 0  relay
+rtout  mout  0     {rmeter}
+stref  tref  mref  relay 0  relay
+rtref  mref  0     {rmeter}
+.model relay sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * dark input
 rrf    rfin  0     50
@@ -102,54 +114,65 @@ xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 .control
 set num_threads=1
-save tout tref tin tm0 tm1 vdd iref
+save tout tref vout vref tin tm0 tm1 vdd iref
 tran 10n $&tstop 0 20n
 
 * ------------------------------------------------------------------------------
 * Phase table
 * ------------------------------------------------------------------------------
-* normal, offset, four tin levels, normal
-compose start  values 0 $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon
-compose finish values $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon $&tstop
-compose tested values 0 0 1 1 1 1 0
+* normal, offset, four tin levels, normal, normal with the meters off
+compose start  values 0 $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon $&tstoreon
+compose finish values $&toffon $&tgainon $&tstep2 $&tstep3 $&tstep4 $&tdarkon $&tstoreon $&tstop
+compose tested values 0 0 1 1 1 1 0 0
+compose stored values 0 0 0 0 0 0 0 1
 
 * The tester reads the access pins. Gain phases read tout, the others
-* tout - tref. Comparisons are written
-* as gt, ge and le, because the control language takes > and < as file
-* redirection.
+* tout - tref. The last phase is read by the chip's ADC on vout - vref, and
+* every phase's end is also read there for comparison. Comparisons are
+* written as gt, ge and le, because the control language takes > and < as
+* file redirection.
 let output = v(tout)
 let readout = output - v(tref)
+let adc = v(vout) - v(vref)
+let adc_output = v(vout)
 let sample = vector(length(time))
 
-let final = vector(7)
-let back = vector(7)
-let settle = vector(7)
+let final = vector(8)
+let back = vector(8)
+let settle = vector(8)
+let adc_final = vector(8)
 let phase = 0
-repeat 7
+repeat 8
   let from = start[phase]
   let to = finish[phase]
+
+  * reading of this phase
+  if tested[phase] gt 0
+    let reading = output
+    let adc_reading = adc_output
+  else
+    let reading = readout
+    let adc_reading = adc
+  end
+  if stored[phase] gt 0
+    let reading = adc
+  end
 
   * end value, at the next edge, and the look-back reading
   let last = vecmax((time le to)*sample)
   let early = vecmax((time le (to - tcheck))*sample)
-  if tested[phase] gt 0
-    let final[phase] = output[last]
-    let back[phase] = output[early]
-  else
-    let final[phase] = readout[last]
-    let back[phase] = readout[early]
-  end
+  let final[phase] = reading[last]
+  let back[phase] = reading[early]
+  let adc_final[phase] = adc_reading[last]
 
   * band, 0.1% of the tin step, else 0.1 mV
   let target = final[phase]
   let bound = band
+  let error = abs(reading - target)
   if tested[phase] gt 0
-    let error = abs(output - target)
     if phase gt 2
       let bound = stepband*abs(target - final[phase - 1])
     end
-  else
-    let error = abs(readout - target)
   end
 
   * last exit from the band, interpolated, none if the reading never left it
@@ -194,6 +217,17 @@ let dark_creep_uv = 1e6*(final[6] - back[6])
 let dark_settle_us = 1e6*settle[6]
 let dark_repeat_uv = 1e6*(final[6] - final[0])
 
+* the stored reading, and the meter's error on each reading against the ADC
+let dark_stored_mv = 1000*final[7]
+let dark_stored_creep_uv = 1e6*(final[7] - back[7])
+let dark_stored_settle_us = 1e6*settle[7]
+let dark_meter_error_uv = 1e6*(final[6] - final[7])
+let dark_relay_shift_uv = 1e6*(adc_final[6] - final[7])
+let offset_meter_error_uv = 1e6*(final[1] - adc_final[1])
+let adc_gain_low = (adc_final[3] - adc_final[2])/(0.1*(tin2 - tin1))
+let adc_gain_high = (adc_final[5] - adc_final[4])/(0.1*(tin4 - tin3))
+let gain_meter_error_pct = 100*(test_gain_low/adc_gain_low - 1)
+
 echo dark_first_mv = $&dark_first_mv
 echo dark_first_creep_uv = $&dark_first_creep_uv
 echo powerup_settle_us = $&powerup_settle_us
@@ -216,6 +250,15 @@ echo dark_mv = $&dark_mv
 echo dark_creep_uv = $&dark_creep_uv
 echo dark_settle_us = $&dark_settle_us
 echo dark_repeat_uv = $&dark_repeat_uv
+echo dark_stored_mv = $&dark_stored_mv
+echo dark_stored_creep_uv = $&dark_stored_creep_uv
+echo dark_stored_settle_us = $&dark_stored_settle_us
+echo dark_meter_error_uv = $&dark_meter_error_uv
+echo dark_relay_shift_uv = $&dark_relay_shift_uv
+echo offset_meter_error_uv = $&offset_meter_error_uv
+echo adc_gain_low = $&adc_gain_low
+echo adc_gain_high = $&adc_gain_high
+echo gain_meter_error_pct = $&gain_meter_error_pct
 
 * waveforms for inspection
 set wr_singlescale

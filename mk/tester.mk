@@ -6,5 +6,7 @@ TESTER_OUT := build/records/tester
 
 .PHONY: tester
 
+# meters of 10 Mohm, 100 Mohm and 1 Gohm on the access pins
 tester: all
-	signoff sim --out $(TESTER_OUT) $(RECORDS) tester --corner tt,slow_cold
+	signoff sim -j 3 --out $(TESTER_OUT) $(RECORDS) tester --corner tt,slow_cold \
+	  --at rmeter=10meg,100meg,1g

@@ -25,6 +25,16 @@ CALIBRATION = (-25.0, 27.0)
 SAMPLES     = 10000
 SEED        = 20261223
 
+# usable range, a 3 sigma die within 1 dB
+RANGE_TEMPS_C = (0.0, 27.0, 100.0)
+RANGE_DBM     = np.arange(-50.0, -14.9, 0.25)
+ERROR_DB      = 1.0
+COVERAGE      = 99.73
+
+# The receive slot's dark reading, taken once the output is back within
+# 10 uV of dark at the input (dark_slot bench), and held to that bound.
+SLOT_RECOVERY_V = 10e-6
+
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -99,38 +109,126 @@ def temperature_record(channel, transistors):
     return rows
 
 
-def budget(channel, sigmas, rng):
-    """Monte Carlo of the power estimate's error at -25 dBm over 0 to 100 C.
+def die_draws(channel, sigmas, rng):
+    """One draw of every die's spreads for the Monte Carlo.
 
     Each die draws its dark residue at 100 C (input-referred, after the
     27 C reading), its normal-mode gain against the nominal gain that the
     chip divides by, its responsivity at 27 C against the stored one
     (process), and its reference current's error, which moves the
-    responsivity by reference_slope times as much. The residue grows in
-    proportion to the step from 27 C, as a current-ratio error's
-    n V_T ln(ratio) does. Supply ripple enters at its stated amplitude
-    with a random phase, and the output's noise over 100 Hz to 10 kHz as a
-    normal draw.
+    responsivity by reference_slope times as much. Supply ripple enters at
+    its stated amplitude with a random phase, and the output's noise over
+    100 Hz to 10 kHz as a normal draw. The second noise draw is that of a
+    dark reading taken in a receive slot over the same time.
     """
-    watts = float(dbm_to_watt(-25.0))
-    calibration = (watts, CALIBRATION[1])
-    residue = rng.normal(sigmas["residue_mean_v"], sigmas["residue_v"], SAMPLES)
-    gain = rng.normal(0.0, sigmas["gain"], SAMPLES)
-    ripple = sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES))
-    noise = rng.normal(0.0, channel.noise_total, SAMPLES)
+    draws = {
+        "residue":    rng.normal(sigmas["residue_mean_v"], sigmas["residue_v"], SAMPLES),
+        "gain":       rng.normal(0.0, sigmas["gain"], SAMPLES),
+        "ripple":     sigmas["ripple_v"] * np.cos(rng.uniform(0, 2 * np.pi, SAMPLES)),
+        "noise":      rng.normal(0.0, channel.noise_total, SAMPLES),
+    }
     process = rng.normal(0.0, sigmas.get("process", 0.0), SAMPLES)
     reference = rng.normal(0.0, sigmas.get("reference", 0.0), SAMPLES)
-    factor = (1.0 + process) * (1.0 + sigmas.get("reference_slope", 0.0) * reference)
+    draws["factor"] = (1.0 + process) * (1.0 + sigmas.get("reference_slope", 0.0) * reference)
+    draws["slot_noise"] = rng.normal(0.0, channel.noise_total, SAMPLES)
+    return draws
+
+
+def die_errors(channel, draws, power_w, temp_c, slot=False):
+    """Relative error of every die's estimate at one power and temperature.
+
+    With the dark reading stored at 27 C, the residue grows in proportion
+    to the step from 27 C, as a current-ratio error's n V_T ln(ratio) does.
+    With a dark reading in each receive slot the residue drops out, and
+    the slot's reading leaves its recovery bound, towards the signal, and
+    its own noise.
+    """
+    calibration = (float(dbm_to_watt(CALIBRATION[0])), CALIBRATION[1])
+    if slot:
+        offset = SLOT_RECOVERY_V
+        noise = draws["noise"] + draws["slot_noise"]
+    else:
+        offset = (temp_c - CALIBRATION[1]) / (100.0 - CALIBRATION[1]) * draws["residue"]
+        noise = draws["noise"]
+    errors = channel.estimate_error(power_w, temp_c, calibration=calibration, offset_v=offset,
+                                    gain_error=draws["gain"], ripple_v=draws["ripple"],
+                                    noise_v=noise)
+    return (1.0 + errors) * draws["factor"] - 1.0
+
+
+def budget(channel, sigmas, rng):
+    """Monte Carlo of the power estimate's error at -25 dBm over 0 to 100 C,
+    with the 27 C dark reading and then with a dark reading in each
+    receive slot."""
+    watts = float(dbm_to_watt(-25.0))
+    draws = die_draws(channel, sigmas, rng)
     rows = []
     for temp in TEMPS_C:
-        drift = channel.estimate_error(watts, temp, calibration=calibration)
-        share = (temp - CALIBRATION[1]) / (100.0 - CALIBRATION[1])
-        errors = channel.estimate_error(watts, temp, calibration=calibration,
-                                        offset_v=share * residue, gain_error=gain, ripple_v=ripple,
-                                        noise_v=noise)
-        errors = (1.0 + errors) * factor - 1.0
-        rows.append((temp, 100 * drift, 100 * errors.mean(), 100 * errors.std(),
-                     100 * np.percentile(np.abs(errors), 99.73)))
+        drift = channel.estimate_error(watts, temp, calibration=(watts, CALIBRATION[1]))
+        row = [temp, 100 * drift]
+        for slot in (False, True):
+            errors = die_errors(channel, draws, watts, temp, slot)
+            row += [100 * errors.mean(), 100 * errors.std(),
+                    100 * np.percentile(np.abs(errors), COVERAGE)]
+        rows.append(tuple(row))
+    return rows
+
+
+def error_db(errors):
+    """Magnitude of each relative error in dB. An estimate of zero or below
+    is infinitely wrong."""
+    ratio = 1.0 + np.asarray(errors, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(ratio > 0, np.abs(10.0 * np.log10(np.where(ratio > 0, ratio, 1.0))), np.inf)
+
+
+def usable_span(powers_dbm, bound_db, limit_db, anchor_dbm=CALIBRATION[0]):
+    """Span of power about the anchor in which the bound stays within the
+    limit, with each end interpolated to where the bound crosses it. An end
+    that the sweep does not reach is returned as the sweep's own end."""
+    powers = np.asarray(powers_dbm, dtype=float)
+    bound = np.asarray(bound_db, dtype=float)
+    if powers.shape != bound.shape or powers.size < 2 or np.any(np.diff(powers) <= 0):
+        raise ValueError("powers must rise and match the bounds one for one")
+    if np.any(np.isnan(bound)):
+        raise ValueError("a bound is not a number")
+    if not powers[0] <= anchor_dbm <= powers[-1]:
+        raise ValueError("the anchor lies outside the sweep")
+    anchor = int(np.argmin(np.abs(powers - anchor_dbm)))
+    if bound[anchor] > limit_db:
+        raise ValueError(f"the bound at {powers[anchor]:g} dBm already exceeds {limit_db:g} dB")
+
+    def edge(step):
+        index = anchor
+        while 0 <= index + step < powers.size and bound[index + step] <= limit_db:
+            index += step
+        if not 0 <= index + step < powers.size:
+            return powers[index]
+        inside, outside = bound[index], bound[index + step]
+        if not np.isfinite(outside):
+            return powers[index]
+        fraction = (limit_db - inside) / (outside - inside)
+        return powers[index] + fraction * (powers[index + step] - powers[index])
+
+    return float(edge(-1)), float(edge(+1))
+
+
+def usable_range(channel, sigmas, rng):
+    """Span of power in which 99.73% of dies estimate within 1 dB, at each
+    temperature, with the 27 C dark reading and with a dark reading in
+    each receive slot."""
+    draws = die_draws(channel, sigmas, rng)
+    rows = []
+    for slot in (False, True):
+        for temp in RANGE_TEMPS_C:
+            bound = []
+            for power in RANGE_DBM:
+                errors = die_errors(channel, draws, float(dbm_to_watt(power)), temp, slot)
+                bound.append(np.percentile(error_db(errors), COVERAGE))
+            low, high = usable_span(RANGE_DBM, bound, ERROR_DB)
+            at = {p: b for p, b in zip(RANGE_DBM, bound)}
+            rows.append(("slot" if slot else "stored", temp, low, high, at[-35.0], at[-30.0],
+                         at[-25.0], at[-20.0]))
     return rows
 
 
@@ -201,10 +299,16 @@ def main(argv=None):
               "reference_slope": arguments.reference_slope}
     budget_rows = budget(typical, sigmas, np.random.default_rng(SEED))
     write_csv(out / "error_budget.csv",
-              ["temp_c", "drift_pct", "mean_pct", "sigma_pct", "bound_9973_pct"], budget_rows)
+              ["temp_c", "drift_pct", "mean_pct", "sigma_pct", "bound_9973_pct", "slot_mean_pct",
+               "slot_sigma_pct", "slot_bound_9973_pct"], budget_rows)
+    usable_rows = usable_range(typical, sigmas, np.random.default_rng(SEED))
+    write_csv(out / "usable_range.csv",
+              ["dark_reading", "temp_c", "low_dbm", "high_dbm", "bound_m35_db", "bound_m30_db",
+               "bound_m25_db", "bound_m20_db"], usable_rows)
 
     for name, rows in (("power", power_rows), ("temperature", temperature_rows),
-                       ("budget", budget_rows), ("input range", range_rows)):
+                       ("budget", budget_rows), ("input range", range_rows),
+                       ("usable range, 1 dB", usable_rows)):
         print(f"# {name}")
         for row in rows:
             print("  ".join(f"{v:9.4g}" if isinstance(v, float) else f"{v!s:>9}" for v in row))

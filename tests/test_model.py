@@ -362,12 +362,15 @@ def test_budget_without_spread_is_the_drift_and_grows_with_it():
     from records import budget
     model = channel()
     quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
-    for temp, drift, mean, sigma, bound in budget(model, quiet, np.random.default_rng(1)):
+    for temp, drift, mean, sigma, bound, slot_mean, slot_sigma, _ in budget(
+            model, quiet, np.random.default_rng(1)):
         assert mean == pytest.approx(drift, abs=1e-9) and sigma == pytest.approx(0.0, abs=1e-9)
+        assert slot_mean < drift and slot_sigma == pytest.approx(0.0, abs=1e-9)
     noisy = dict(quiet, residue_v=1e-4)
     rows = {row[0]: row for row in budget(model, noisy, np.random.default_rng(1))}
     assert rows[100.0][3] > rows[75.0][3] > rows[50.0][3]
     assert rows[0.0][3] > rows[25.0][3]
+    assert rows[100.0][6] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_budget_spreads_process_and_reference_by_their_own_share():
@@ -442,3 +445,72 @@ def test_ranges_are_read_in_millivolts():
     from records import parse_ranges
     assert parse_ranges(["ff_hot=31.3/20.9"]) == {"ff_hot": (pytest.approx(0.0313),
                                                              pytest.approx(0.0209))}
+
+
+# ------------------------------------------------------------------------------
+# Usable range
+# ------------------------------------------------------------------------------
+
+def test_error_in_db_is_a_magnitude_of_either_sign():
+    from records import error_db
+    assert error_db([0.2589])[0] == pytest.approx(1.0, abs=1e-3)
+    assert error_db([-0.2057])[0] == pytest.approx(1.0, abs=1e-3)
+    assert error_db([-1.0, -1.5])[0] == np.inf
+    assert error_db([-1.5])[0] == np.inf
+
+
+def test_usable_span_interpolates_both_ends():
+    from records import usable_span
+    powers = np.arange(-40.0, -14.0, 1.0)
+    bound = np.abs(powers + 25.0) / 10.0
+    low, high = usable_span(powers, bound, 1.0)
+    assert (low, high) == pytest.approx((-35.0, -15.0))
+    tight = usable_span(powers, bound, 0.55)
+    assert tight == pytest.approx((-30.5, -19.5))
+    uneven = usable_span(powers, np.where(powers < -25.0, bound, 2 * bound), 1.0)
+    assert uneven == pytest.approx((-35.0, -20.0))
+    mirrored = usable_span(powers, np.where(powers > -25.0, bound, 2 * bound), 1.0)
+    assert mirrored == pytest.approx((-30.0, -15.0))
+
+
+def test_usable_span_stops_at_an_unbounded_point_and_at_the_sweep():
+    from records import usable_span
+    powers = np.arange(-40.0, -14.0, 1.0)
+    bound = np.where(powers > -20.0, np.inf, 0.1)
+    assert usable_span(powers, bound, 1.0) == pytest.approx((-40.0, -20.0))
+
+
+@pytest.mark.parametrize("case", ["falling", "short", "nan", "anchor", "over"])
+def test_a_bad_usable_span_fails(case):
+    from records import usable_span
+    powers = np.arange(-40.0, -14.0, 1.0)
+    bound = np.full(powers.size, 0.1)
+    if case == "falling":
+        powers = powers[::-1]
+    elif case == "short":
+        bound = bound[:-1]
+    elif case == "nan":
+        bound[3] = np.nan
+    elif case == "anchor":
+        powers = powers - 30.0
+    elif case == "over":
+        bound[15] = 2.0
+    with pytest.raises(ValueError):
+        usable_span(powers, bound, 1.0)
+
+
+def test_slot_reading_drops_the_residue():
+    from records import die_draws, die_errors
+    model = channel()
+    power = float(dbm_to_watt(-30.0))
+    sigmas = {"residue_mean_v": -3e-4, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    draws = die_draws(replace(model, noise_total=0.0), sigmas, np.random.default_rng(1))
+    stored = die_errors(model, draws, power, 100.0)
+    slot = die_errors(model, draws, power, 100.0, slot=True)
+    drift = model.estimate_error(power, 100.0, calibration=(float(dbm_to_watt(-25.0)), 27.0))
+    shift = model.detector_shift(power, 100.0)
+    assert np.all(stored > drift) and np.all(stored - drift > 0.5 * 3e-4 / shift)
+    assert slot == pytest.approx(np.full(slot.size, (1 + drift) * (1 - 1e-5 / shift) - 1), rel=1e-6)
+    cold = die_errors(model, draws, power, 0.0)
+    assert np.all(cold < model.estimate_error(power, 0.0, calibration=(float(dbm_to_watt(-25.0)),
+                                                                         27.0)))
