@@ -80,14 +80,15 @@ layout-picture: layout
 # model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm at the
 # three corners, then the model's curves, its error budget and the input
 # range in dBm. The budget's spreads and the ranges are those of the sign-off
-# run's darkdrift, gain, drift and range rows (design notes, model records).
+# run's darkdrift, gain, drift and range rows, and the gain's spread adds the
+# feedback string's mismatch from its block row (design notes, model records).
 MODEL_RECORDS := build/records
 model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/model $(RECORDS) model --corner tt,typical_cold,typical_hot
 	signoff sim -j 3 --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt,ss_cold,ff_hot
 	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
 	  --points $(MODEL_RECORDS)/points/spec/power_points --out $(MODEL_RECORDS) \
-	  --residue-mean-uv -51.7 --residue-uv 98.3 --gain-pct 0.35 \
+	  --residue-mean-uv -51.7 --residue-uv 98.3 --gain-pct 0.52 \
 	  --process-pct 1.02 --reference-pct 1 --reference-slope -0.84 \
 	  --ripple-mv 10 --range-mv tt=42.42/32.65 --range-mv ss_cold=51.06/41.36 \
 	  --range-mv ff_hot=28.39/18.14

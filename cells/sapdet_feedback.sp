@@ -2,9 +2,13 @@
 * sapdet_feedback.sp                   gain string and tester isolation
 * ==============================================================================
 * R1 and R2 are built from one rhigh unit (w=0.5u l=90u, about 270 kohm at
-* tt), so the ratio of 9 is set by identical units. One unit for R1 keeps
-* the replica's share of the gain under 0.5 % at ff, 100 C, because the
-* replica runs at 48 uA.
+* tt), so the ratio of 9 is set by identical units. R1 has one unit's value,
+* which keeps the replica's share of the gain under 0.5 % at ff, 100 C,
+* because the replica runs at 48 uA. It is drawn as three runs of three
+* units in parallel to give it nine units' area, since a single unit left
+* the ratio's mismatch too wide for the tester's gain window. Wider units
+* narrow it as well, but their capacitance to the substrate along R2 spoils
+* the settling.
 *
 * The string's time constant sets the slow part of the step response. The
 * bypass capacitors are small on purpose: with R1 || R2 near 240 kohm they
@@ -29,9 +33,19 @@ xr2h   n2g  n2h  vss  rhigh w=0.5u l=90u
 xr2i   n2h  fb   vss  rhigh w=0.5u l=90u
 
 * ------------------------------------------------------------------------------
-* R1, fb to ref, 1 unit, 268 kohm
+* R1, fb to ref, 3 x 3 units, 268 kohm
 * ------------------------------------------------------------------------------
-xr1    fb   ref  vss  rhigh w=0.5u l=90u
+xr1a   fb   n1a  vss  rhigh w=0.5u l=90u
+xr1b   n1a  n1b  vss  rhigh w=0.5u l=90u
+xr1c   n1b  ref  vss  rhigh w=0.5u l=90u
+
+xr1d   fb   n1d  vss  rhigh w=0.5u l=90u
+xr1e   n1d  n1e  vss  rhigh w=0.5u l=90u
+xr1f   n1e  ref  vss  rhigh w=0.5u l=90u
+
+xr1g   fb   n1g  vss  rhigh w=0.5u l=90u
+xr1h   n1g  n1h  vss  rhigh w=0.5u l=90u
+xr1i   n1h  ref  vss  rhigh w=0.5u l=90u
 
 * ------------------------------------------------------------------------------
 * bypass, 0.12 pF units

@@ -726,9 +726,10 @@ def feedback():
     bypass = {"w": "9u",   "l": "9u"}
     access = {"w": "1u",   "l": "37.86u", "b": "9"}
 
-    # R1's unit sits in the middle of R2's nine, with a dummy tied to vss at
-    # each end.
-    row = ["dummy", "r2", "r2", "r2", "r2", "r1", "r2", "r2", "r2", "r2", "r2", "dummy"]
+    # R1's three runs of three sit among R2's nine, with a dummy tied to vss
+    # at each end. The centroids of R1 and R2 are a third of a slot apart.
+    row = ["dummy", "r2", "r1", "r1", "r1", "r2", "r2", "r2", "r2", "r2",
+           "r1", "r1", "r1", "r2", "r1", "r1", "r1", "r2", "r2", "dummy"]
 
     unit_pitch = 2.0
     length     = 90.0
@@ -740,7 +741,7 @@ def feedback():
     access_y   = {"out": 0.0, "ref": 46.0}
     pins       = {"out": "tout", "ref": "tref"}
     return_x   = access_x - 1.0
-    column_x   = 27.0       # MIM corner of the capacitor column
+    column_x   = len(row) * unit_pitch + 3.0    # MIM corner of the capacitor column
     bypass_y   = 1.0        # MIM corner of the bypass across R2
     string_y   = 15.0       # MIM corner of the lowest of the six across R1
     mim_pitch  = 11.0
@@ -752,6 +753,11 @@ def feedback():
     def join(first, y):
         rect("Metal1", first * unit_pitch + 0.02, y - 0.13, (first + 1) * unit_pitch + 0.48, y + 0.13)
 
+    def hop(first, last, y):
+        for slot in (first, last):
+            via(centre(slot), y, "Metal1", "Metal2")
+        track("Metal2", centre(first), centre(last), y, PAD)
+
     def drop(net, x, y):
         riser("Metal1", x, y, track_y[net], 0.3, "Metal2")
 
@@ -759,21 +765,26 @@ def feedback():
     for slot in range(len(row)):
         place("rhigh", unit, slot * unit_pitch, 0.0)
 
-    # R2 snakes from out at slot 1 to fb at slot 10, and hops over R1 on
-    # Metal2 at the bottom between slots 4 and 6.
-    drop("out", centre(1), bottom_y)
-    for first in (1, 3, 6, 8):
-        join(first, top_y)
-    for first in (2, 7, 9):
-        join(first, bottom_y)
-    for slot in (4, 6):
-        via(centre(slot), bottom_y, "Metal1", "Metal2")
-    track("Metal2", centre(4), centre(6), bottom_y, PAD)
-    drop("fb", centre(10), top_y)
+    # R2 snakes from out at the bottom of its first unit to fb at the top of
+    # its last, and hops over each run of R1 on Metal2.
+    r2_slots = [slot for slot, kind in enumerate(row) if kind == "r2"]
+    drop("out", centre(r2_slots[0]), bottom_y)
+    for index, (first, last) in enumerate(zip(r2_slots, r2_slots[1:])):
+        y = top_y if index % 2 == 0 else bottom_y
+        if last == first + 1:
+            join(first, y)
+        else:
+            hop(first, last, y)
+    drop("fb", centre(r2_slots[-1]), top_y)
 
-    # R1, fb at the top and ref at the bottom
-    drop("fb", centre(5), top_y)
-    drop("ref", centre(5), bottom_y)
+    # each run of R1 from fb at the top of its first unit to ref at the
+    # bottom of its third
+    r1_slots = [slot for slot, kind in enumerate(row) if kind == "r1"]
+    for first in r1_slots[::3]:
+        drop("fb", centre(first), top_y)
+        join(first, bottom_y)
+        join(first + 1, top_y)
+        drop("ref", centre(first + 2), bottom_y)
 
     # substrate strip under the whole block
     tap_left = return_x - 1.0
@@ -833,9 +844,9 @@ def feedback():
     # tracks and port labels
     track("Metal2", access_x + 0.3, out_x, track_y["out"], PAD)
     track("Metal2", return_x - PAD / 2, strap_x, track_y["ref"], PAD)
-    track("Metal2", centre(5), fb_x, track_y["fb"], PAD)
+    track("Metal2", centre(r1_slots[0]), fb_x, track_y["fb"], PAD)
     for net in ("out", "ref", "fb"):
-        label("Metal2", net, centre(5) + 1.0, track_y[net])
+        label("Metal2", net, centre(7) + 1.0, track_y[net])
 
 # ------------------------------------------------------------------------------
 # PMOS mirror bank

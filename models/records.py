@@ -32,8 +32,11 @@ ERROR_DB      = 1.0
 COVERAGE      = 99.73
 
 # The receive slot's dark reading, taken once the output is back within
-# 10 uV of dark at the input (dark_slot bench), and held to that bound.
+# 10 uV of dark at the input (dark_slot bench), and held to that bound. The
+# residue moves only as the die's temperature does, so the loop averages the
+# dark readings of 16 slots, each as long as a signal reading.
 SLOT_RECOVERY_V = 10e-6
+SLOT_READINGS   = 16
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +149,7 @@ def die_errors(channel, draws, power_w, temp_c, slot=False):
     calibration = (float(dbm_to_watt(CALIBRATION[0])), CALIBRATION[1])
     if slot:
         offset = SLOT_RECOVERY_V
-        noise = draws["noise"] + draws["slot_noise"]
+        noise = draws["noise"] + draws["slot_noise"] / np.sqrt(SLOT_READINGS)
     else:
         offset = (temp_c - CALIBRATION[1]) / (100.0 - CALIBRATION[1]) * draws["residue"]
         noise = draws["noise"]
@@ -224,7 +227,7 @@ def usable_range(channel, sigmas, rng):
             bound = []
             for power in RANGE_DBM:
                 errors = die_errors(channel, draws, float(dbm_to_watt(power)), temp, slot)
-                bound.append(np.percentile(error_db(errors), COVERAGE))
+                bound.append(np.percentile(error_db(errors), COVERAGE, method="higher"))
             low, high = usable_span(RANGE_DBM, bound, ERROR_DB)
             at = {p: b for p, b in zip(RANGE_DBM, bound)}
             rows.append(("slot" if slot else "stored", temp, low, high, at[-35.0], at[-30.0],

@@ -229,3 +229,36 @@ class Channel:
 
 def dbm_to_watt(dbm):
     return 1e-3 * 10.0 ** (np.asarray(dbm, dtype=float) / 10.0)
+
+
+# ------------------------------------------------------------------------------
+# Modulated input
+# ------------------------------------------------------------------------------
+
+def envelope_shift(channel, envelope_w, temp_c=None, floor_w=1e-8, points=48):
+    """Detector shift under a modulated input, taken quasi-static.
+
+    envelope_w is the instantaneous available power (W) sampled evenly over
+    whole envelope periods. The detector and the PTC diode are taken to
+    follow the envelope, so the shift is the static shift averaged over the
+    samples. The static responsivity is solved at points powers from
+    floor_w to the peak, log-spaced, and interpolated. Below floor_w it is
+    held at the floor's value, where the detector is square-law and the
+    node solve loses its precision.
+    """
+    envelope = np.asarray(envelope_w, dtype=float)
+    if envelope.ndim != 1 or envelope.size < 2:
+        raise ValueError("the envelope needs two or more samples")
+    if not np.all(np.isfinite(envelope)) or np.any(envelope < 0):
+        raise ValueError("the envelope's power must be finite and not negative")
+    if not envelope.max() > 0:
+        raise ValueError("the envelope carries no power")
+
+    top = max(envelope.max(), floor_w)
+    grid = np.geomspace(floor_w, top, points) if top > floor_w else np.array([floor_w])
+    responsivity = np.array([channel.detector_shift(p, temp_c) / p for p in grid])
+    if grid.size == 1:
+        return float(np.mean(responsivity[0] * envelope))
+    curve = CubicSpline(np.log(grid), responsivity)
+    held = curve(np.log(np.maximum(envelope, floor_w)))
+    return float(np.mean(held * envelope))

@@ -89,14 +89,16 @@ Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2
 platform, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, flock and Python 3.11
 with pytest, numpy, scipy and matplotlib (`requirements.txt`).
 
-On a fresh machine, two commands do the work:
+On a fresh machine with these tools, two commands do the work, and each
+first installs the Python packages of requirements.txt with pip (`make
+setup`):
 
 ```
 make rf      # main job: the rf bench at tt, prints responsivity and output
 make test    # builds the mode decoder netlist and the layouts, and runs the tests
 ```
 
-`bash .ci/run` installs the packages, builds everything from source, runs
+`bash .ci/run` installs make, builds everything from source, runs
 `make test`, runs `signoff run` whole on every configuration in signoff/, and
 prints `signoff/pending` and its own wall time. Records outside the sign-off
 run are make targets on records/sapdet_records.toml: `make crossings` (short
