@@ -23,6 +23,12 @@ cvref2 vref2 0     2p
 rrf2   rfin2 0     50
 xdark  rfin2 vout2 vref2 tout2 tref2 tin2 iref2 tm2 tm2 vdd 0   sapdet
 
+* One mismatch sample at ff_hot loses its operating point in the feedback
+* string's resistor self-heating nodes, which source stepping does not
+* recover. A 1 Tohm shunt on every node finds it, and moves the readings by
+* about 2 uV at the input on a sample that converges without it.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op
