@@ -88,7 +88,7 @@ model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt,ss_cold,ff_hot
 	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
 	  --points $(MODEL_RECORDS)/points/spec/power_points --out $(MODEL_RECORDS) \
-	  --residue-mean-uv -51.7 --residue-uv 98.3 --gain-pct 0.52 \
+	  --residue-mean-uv -51.5 --residue-uv 98.3 --gain-pct 0.52 \
 	  --process-pct 1.02 --reference-pct 1 --reference-slope -0.84 \
-	  --ripple-mv 10 --range-mv tt=42.42/32.65 --range-mv ss_cold=51.06/41.36 \
-	  --range-mv ff_hot=28.39/18.14
+	  --ripple-mv 10 --range-mv tt=42.33/32.32 --range-mv ss_cold=50.96/40.99 \
+	  --range-mv ff_hot=28.33/17.90

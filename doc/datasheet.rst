@@ -76,7 +76,7 @@ The pins of the channel are given in the following table.
 |        |           | most 2 pF and no DC load                                     |
 +--------+-----------+--------------------------------------------------------------+
 | tout   | output    | tester's access to vout through 100 kohm. At most 200 pF and |
-|        |           | at least 1 Gohm to ground, open in mission mode              |
+|        |           | at least 100 Mohm to ground, open in mission mode            |
 +--------+-----------+--------------------------------------------------------------+
 | tref   | output    | tester's access to vref through 100 kohm, as tout            |
 +--------+-----------+--------------------------------------------------------------+
@@ -99,7 +99,8 @@ capacitors of 2 pF on vout and on vref and no DC load, rfin driven from
 50 ohm, iref from a current source with 10 Mohm and 1 pF across it, tin from
 1 kohm, and tm0 and tm1 from 1 kohm with 100 ps edges. The loop's margin
 was also simulated with 200 pF and 1 Gohm on tout and on tref, and the
-tester procedure of section 8 with that load. The open-pin rows of section
+tester procedure of section 8 with 200 pF and meters of 10 Mohm, 100 Mohm
+and 1 Gohm. The open-pin rows of section
 5 leave tm0 and tm1 with 20 fF of wiring and nothing else.
 
 4. Modes
@@ -129,52 +130,56 @@ difference.
 5. Electrical characteristics
 =============================
 
-The characteristics below come from the sign-off run that ``.ci/run`` made
-on a fresh clone of commit 45c06be (``signoff run signoff/sapdet.toml``),
-at the corners tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
-passives) and ff_hot (ff, 1.32 V, 100 C, bcs passives), unless a row names
-another run. The figure is the worst over the corners, with its corner. A
-row marked 30 samples is judged on 30 fixed-seed mismatch samples. Every
-row of the specification is given in the following table.
+The characteristics below come from the sign-off run of commit 2257aed
+(``signoff run signoff/sapdet.toml``), at the corners tt (tt, 1.2 V, 27 C),
+ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 100 C, bcs
+passives), unless a row names another run. The figure is the worst over the
+corners, with its corner. A row marked 30 samples is judged on 30
+fixed-seed mismatch samples. The source "blocks extracted" means the six
+drawn analog blocks simulated from their extracted layouts, the input
+lines and the mode decoder from their netlists, and the wiring between the
+blocks estimated (section 9). The sign-off labels these rows "met on the
+schematic", because two of its listed cells have no layout. Every row of
+the specification is given in the following table.
 
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| responsivity, 41 GHz,    | >= 400 V/W        | 1439 V/W (1672 at tt, 1770 | ff_hot  | schematic | rf        |
-| -25 dBm, detector to     |                   | at ss_cold)                |         |           |           |
-| replica                  |                   |                            |         |           |           |
+| responsivity, 41 GHz,    | >= 400 V/W        | 1439 V/W (1672 at tt, 1770 | ff_hot  | blocks    | rf        |
+| -25 dBm, detector to     |                   | at ss_cold), 200 ns after  |         | extracted |           |
+| replica                  |                   | the RF starts              |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| responsivity drift from  | within 15%        | 12.4%                      | tt      | schematic | drift     |
-| 27 C, 0 to 100 C         |                   |                            |         |           |           |
+| responsivity drift from  | within 15%        | 12.4%                      | tt      | blocks    | drift     |
+| 27 C, 0 to 100 C         |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | schematic | s11       |
-| to 42.5 GHz              |                   |                            |         |           |           |
+| input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | blocks    | s11       |
+| to 42.5 GHz              |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| amplifier offset before  | within 4.5 mV     | -1.46 mV (mean and 3       | tt      | schematic | offset    |
-| trim, input-referred     |                   | sigma, 30 samples)         |         |           |           |
+| amplifier offset before  | within 4.5 mV     | -1.45 mV (mean and 3       | tt      | blocks    | offset    |
+| trim, input-referred     |                   | sigma, 30 samples)         |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply rejection at 100  | >= 30 dB          | 55.1 dB                    | tt      | schematic | psrr      |
-| kHz                      |                   |                            |         |           |           |
+| supply rejection at 100  | >= 30 dB          | 55.0 dB                    | tt      | blocks    | psrr      |
+| kHz                      |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | schematic | gain      |
-| normal-mode gain         |                   |                            |         |           |           |
+| test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | blocks    | gain      |
+| normal-mode gain         |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | schematic | power     |
-| included                 |                   |                            |         |           |           |
+| supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | blocks    | power     |
+| included                 |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 13916 V/W                  | tt      | schematic | rf        |
-| power, -25 dBm, at tt    |                   |                            |         |           |           |
+| channel output over      | >= 3800 V/W       | 14086 V/W, 200 ns after    | tt      | blocks    | rf        |
+| power, -25 dBm, at tt    |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 12059 V/W                  | ff_hot  | schematic | rf        |
-| power, -25 dBm           |                   |                            |         |           |           |
+| channel output over      | >= 3800 V/W       | 12176 V/W, 200 ns after    | ff_hot  | blocks    | rf        |
+| power, -25 dBm           |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| phase margin of the      | >= 60 deg         | 64.9 deg (gain mode, ADC   | ff_hot  | schematic | loop      |
-| readout loop             |                   | alone; 67.1 with the       |         |           |           |
+| phase margin of the      | >= 60 deg         | 64.5 deg (gain mode, ADC   | ff_hot  | blocks    | loop      |
+| readout loop             |                   | alone; 66.7 with the       |         | extracted |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model against            | <= 10%            | 0.81%                      | ss_cold | model,    | model     |
-| transistors, output at   |                   |                            |         | schematic |           |
-| -25 dBm                  |                   |                            |         |           |           |
+| transistors, output at   |                   |                            |         | blocks    |           |
+| -25 dBm                  |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |
 | reset test               |                   |                            |         | gates     |           |
@@ -185,11 +190,11 @@ row of the specification is given in the following table.
 | mode decoder routing and | 0                 | 0                          |         | routed    | flow      |
 | antenna violations       |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | schematic | noise     |
-| (stretch)                |                   | from .noise                |         |           |           |
+| NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | blocks    | noise     |
+| (stretch)                |                   | from .noise                |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| output disturbance from  | <= 1 mV           | 4.57 mV, not met           | ss_cold | schematic | disturb   |
-| the chip's logic         |                   |                            |         |           |           |
+| output disturbance from  | <= 1 mV           | 4.62 mV, not met           | ss_cold | blocks    | disturb   |
+| the chip's logic         |                   |                            |         | extracted |           |
 | (stretch)                |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 
@@ -198,92 +203,127 @@ The project holds rows of its own, given in the following table.
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
 +==========================+===================+============================+=========+===========+===========+
-| readout error 1 us after | within 1%         | -0.45%                     | ss_cold | schematic | step      |
-| a 100 nA step            |                   |                            |         |           |           |
+| readout error 1 us after | within 1%         | +0.31%                     | tt      | blocks    | step      |
+| a 100 nA step            |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output, mean less 3 | >= 0.23 V         | 0.291 V (30 samples)       | ff_hot  | schematic | offset    |
-| sigma                    |                   |                            |         |           |           |
+| dark output, mean less 3 | >= 0.23 V         | 0.297 V (30 samples)       | ff_hot  | blocks    | offset    |
+| sigma                    |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | schematic | offset    |
-| source-drain voltage,    |                   |                            |         |           |           |
+| input pair tail's        | >= 0.15 V         | 0.157 V (30 samples)       | ss_cold | blocks    | offset    |
+| source-drain voltage,    |                   |                            |         | extracted |           |
 | mean less 3 sigma        |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark offset moved from   | within 63 uV      | -347 uV (30 samples), not  | tt      | schematic | darkdrift |
-| 27 C at 0 or 100 C,      |                   | met                        |         |           |           |
+| dark offset moved from   | within 63 uV      | -347 uV (30 samples), not  | tt      | blocks    | darkdrift |
+| 27 C at 0 or 100 C,      |                   | met                        |         | extracted |           |
 | input-referred           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model's drift from 27 C  | <= 15%            | 13.4%                      | ss_cold | model     | model     |
 | at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input range: detector    | >= 15.5 mV at     | 18.1 mV at ff_hot, 32.6 at | each    | schematic | range     |
-| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.4 at ss_cold (30    |         |           |           |
+| input range: detector    | >= 15.5 mV at     | 17.9 mV at ff_hot, 32.3 at | each    | blocks    | range     |
+| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.0 at ss_cold (30    |         | extracted |           |
 | of the small-signal      | tt, 19.7 at       | samples)                   |         |           |           |
 | gain, mean less 3 sigma  | ss_cold           |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output with tm0 and | within 1 mV       | 0.03 uV                    | ss_cold | schematic | openpins  |
-| tm1 open, against both   |                   |                            |         |           |           |
+| dark output with tm0 and | within 1 mV       | 0.14 uV                    | ss_cold | blocks    | openpins  |
+| tm1 open, against both   |                   |                            |         | extracted |           |
 | driven low               |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply current with tm0  | within 1 uA       | 0.001 uA                   | ff_hot  | schematic | openpins  |
-| and tm1 open, against    |                   |                            |         |           |           |
+| supply current with tm0  | within 1 uA       | 0.001 uA                   | ff_hot  | blocks    | openpins  |
+| and tm1 open, against    |                   |                            |         | extracted |           |
 | both driven low          |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 
 The dark offset left after the 27 C reading is not met. Its best figure
 after four recorded attempts was -330 uV at the 3 sigma end (sign-off run
-of a1ed209), and it reads -347 uV here (mean -52 uV, sigma 98 uV), against
+of a1ed209), and it reads -346 uV here (mean -52 uV, sigma 98 uV), against
 63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. Over 300
 samples at tt its sigma reads 97 uV (schematic, a run of the darkdrift bench
 alone, design notes 2.38). The detector's own mismatch against the replica
-dominates. Section 7 carries it into the power estimate's error. The supply disturbance row is a stretch
-goal and is not met either.
+dominates. Section 7 carries it into the power estimate's error, and
+section 7.1 shows how a dark reading in the receive slots removes it. The
+supply disturbance row is a stretch goal and is not met either.
+
+The rf bench reads the output and the responsivity 190 to 200 ns after the
+RF starts, before the readout has settled (12.1% of the output's change
+still to go at tt, 17.6% at ff_hot). The rf_settled bench runs the same
+channel for 1.5 us (``make rf-settled`` on f4b5754), and its settled
+figures are given in the following table.
+
++---------+---------------------+---------------------+---------------------+---------------------+
+| Corner  | Output at 200 ns    | Output settled,     | Responsivity at     | Responsivity        |
+|         | (V/W)               | 1.5 us (V/W)        | 200 ns (V/W)        | settled (V/W)       |
++=========+=====================+=====================+=====================+=====================+
+| tt      | 14086               | 16529               | 1672                | 1661                |
++---------+---------------------+---------------------+---------------------+---------------------+
+| ss_cold | 14271               | 17486               | 1770                | 1757                |
++---------+---------------------+---------------------+---------------------+---------------------+
+| ff_hot  | 12176               | 14057               | 1439                | 1422                |
++---------+---------------------+---------------------+---------------------+---------------------+
+
+The settled output moves by under 0.011% over the last 50 ns of the run.
+It overshoots by 1.0% (tt) to 3.8% (ff_hot) near 500 ns. The responsivity
+read at 200 ns in normal mode lies 0.7 to 1.2% above its settled value,
+because det follows the readout's loop there (design notes 2.7), which the
+floor of 400 V/W leaves far behind.
 
 The input range is the largest detector shift that the output passes within
 1% of its small-signal gain, read as the chord (range bench, a current drawn
 from det into the foot). From the detector's transistor points (the power
-points of section 7, on 45c06be) it corresponds to the available powers in
-the following table.
+points of section 7, ``make model-records`` on f4b5754) it corresponds to
+the available powers in the following table.
 
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
 | Corner  | Range, mean     | Input range,   | Range, mean     | Input range,   | Detector shift at |
 |         | (mV)            | mean die       | less 3 sigma    | 3 sigma die    | -20 dBm (mV)      |
 |         |                 | (dBm)          | (mV)            | (dBm)          |                   |
 +=========+=================+================+=================+================+===================+
-| tt      | 42.4            | -16.5          | 32.6            | -17.6          | 18.3              |
+| tt      | 42.3            | -16.6          | 32.3            | -17.7          | 18.3              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
-| ss_cold | 51.1            | -16.1          | 41.4            | -16.9          | 19.7              |
+| ss_cold | 51.0            | -16.1          | 41.0            | -17.0          | 19.7              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
-| ff_hot  | 28.4            | -17.5          | 18.1            | -19.4          | 15.5              |
+| ff_hot  | 28.3            | -17.5          | 17.9            | -19.4          | 15.5              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
 
 Above its range the output leaves its 1% window and then clips near 0.05 V
 (tt) to 0.09 V (ff_hot), so the chip must treat a reading past the range as
 out of range and not as a power. Every die holds -20 dBm at every corner.
 
-The dark reading itself, which the tester stores, has a mean of +0.91 mV
-and a sigma of 3.12 mV input-referred at tt (offset bench, 30 samples), so
-vout - vref dark lies within -84 to +103 mV at mean and 3 sigma. The
-amplifier's own offset has a sigma of 0.47 mV at every corner. Over 300
-samples at tt (schematic, a run of the offset bench alone, design notes
-2.38) the two sigmas read 3.49 and 0.45 mV, so the dark reading's 3 sigma
-end lies near 105 mV at the output.
+The dark reading itself, which the chip stores at wafer sort (section 8),
+has a mean of -0.77 mV and a sigma of 2.32 mV input-referred at tt (offset
+bench, 30 samples). The amplifier's own offset has a sigma of 0.47 mV. The
+30 samples read the dark spread low. Over 300 samples at tt (blocks
+extracted, a run of the offset bench alone on 2257aed) the dark reading's
+mean is -0.05 mV and its sigma 3.49 mV, so vout - vref dark lies within
+-105 to +104 mV at mean and 3 sigma.
 
 Each drawn block is signed off on its own configuration, with zero DRC
-errors and an LVS match and one row on a short bench in which only the block
-is extracted, in the same CI run. The results are given in the following
-table.
+errors, an LVS match and rows on short benches in which only the block is
+extracted and its neighbours are simulated from their schematics, in the
+same CI run. Each row judges what its block sets, with its limit carried
+back from a row of the channel (design notes 2.41). The results are given in
+the following table.
 
 +-----------------+--------------------------+--------------+--------------------+-----------+
 | Block           | Row                      | Limit        | Figure             | Area      |
 +=================+==========================+==============+====================+===========+
-| sapdet_detector | detector responsivity    | >= 400 V/W   | 1006 V/W at ff_hot | 2861 um2  |
+| sapdet_detector | shift over the square of | >= 0.69 /V   | 1.64 /V at ff_hot  | 2861 um2  |
+|                 | the 41 GHz peak at rfn,  |              |                    |           |
+|                 | -25 dBm                  |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_ptc      | PTC network S11          | <= -8 dB     | -8.38 dB at ff_hot | 1303 um2  |
+| sapdet_ptc      | rise of the 41 GHz       | >= 4%        | 6.73% at tt        | 1303 um2  |
+|                 | resistance at rfn, 27 to |              |                    |           |
+|                 | 100 C                    |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_bias     | replica to detector      | within 1%    | -2e-7 %            | 1215 um2  |
-|                 | current ratio against 8  |              |                    |           |
+| sapdet_bias     | replica to detector      | within 6%    | +3.22% (30         | 1215 um2  |
+|                 | current ratio against 8, |              | samples, tt)       |           |
+|                 | mean and 3 sigma         |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_feedback | feedback factor against  | within 0.5%  | -0.0066% at ff_hot | 5285 um2  |
+| sapdet_bias     | PTC current against 7    | <= 1%        | 0.87% (30 samples, |           |
+|                 | times the reference,     |              | tt)                |           |
+|                 | sigma                    |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_feedback | feedback factor against  | within 0.5%  | -0.0066% at ff_hot | 6844 um2  |
 |                 | 0.1                      |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
 | sapdet_testmux  | divider ratio            | within 0.5%  | -0.12% at ff_hot   | 9722 um2  |
@@ -292,10 +332,12 @@ table.
 |                 | channel's loop bench     |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
 
-The bias bank's and feedback string's rows read near zero by construction,
-since their ratios come from identical units at equal voltages. They guard
-the drawn unit counts and wiring, which LVS also checks, rather than a
-margin.
+The feedback string's row reads near zero by construction, since its ratio
+comes from identical units at equal voltages. It guards the drawn unit
+counts and wiring, which LVS also checks, rather than a margin. The PTC
+ratio's row holds its spread only, because the typical die's ratio (+2.1%
+at tt, from the mirror's drain voltage against its reference diode) is part
+of the responsivity that the chip divides by.
 
 6. Typical curves
 =================
@@ -315,7 +357,7 @@ and the lines and decoder schematic.
    The rise above -30 dBm is the PTC diode's compression, which lets the
    node swing further. The model stops at -14 dBm, where the swing runs off
    the top of the swept curves, and the readout's range ends near
-   -16.5 dBm (section 5).
+   -16.6 dBm (section 5).
 
 .. figure:: responsivity_temperature.png
 
@@ -359,14 +401,14 @@ block alone is driven at 41 GHz for 12 ns, and its fall over the fall that
 its own DC curve predicts at the same swing (1.06 to 1.08) scales the
 detector's fall. The channel's output at -25 and -35 dBm is then
 predicted, and the model agrees with the transistors within 0.81% at
--25 dBm at every corner (sign-off run of 45c06be), and within 1.01% at 0
-and 100 C at tt (``make model-records`` on 45c06be). Its noise-equivalent
+-25 dBm at every corner (sign-off run of 2257aed), and within 1.01% at 0
+and 100 C at tt (``make model-records`` on f4b5754). Its noise-equivalent
 power at 10 kHz is 97 pW/rtHz at tt, against the noise bench's estimate of
 98 pW/rtHz.
 
 The following table gives the estimate's error against power at 27 C with
 the single calibration at -25 dBm (model, tt, ``make model-records`` on
-45c06be). It ends at the readout's input range at tt (-16.5 dBm on a mean
+f4b5754). It ends at the readout's input range at tt (-16.6 dBm on a mean
 die).
 
 +---------------------+-------+-------+-------+-------+-------+-------+-------+-------+
@@ -377,19 +419,21 @@ die).
 
 The error against temperature at -25 dBm comes from a seeded Monte Carlo of
 10000 dies on the model (seed 20261223, ``make model-records`` on
-45c06be). Each die draws the following.
+f4b5754, with the spreads of the sign-off run of 2257aed). Each die draws
+the following.
 
 - Its dark residue, taken as its value at 100 C and scaled in proportion to
   the step from 27 C, from the darkdrift bench's spread (mean -52 uV, sigma
-  98 uV input-referred, 30 samples, sign-off run of 45c06be).
-- Its normal-mode gain against the nominal gain, with a sigma of 0.35%, which
-  takes the gain bench's normal gain at ff_hot (1.04% below tt, sign-off
-  run of 45c06be) as 3 sigma.
+  98 uV input-referred, 30 samples).
+- Its normal-mode gain against the nominal gain, with a sigma of 0.52%. Of
+  this, 0.35% takes the gain bench's normal gain at ff_hot (1.04% below
+  tt) as 3 sigma over process, and 0.38% is the feedback string's
+  mismatch (its block row over 30 samples).
   The test gain's difference from the normal gain is systematic and is not
   drawn.
 - Its responsivity at 27 C over process, with a sigma of 1.02%, which takes
-  the drift bench's 27 C responsivity at ff_hot (3.07% below tt, sign-off
-  run of 45c06be) as 3 sigma.
+  the drift bench's 27 C responsivity at ff_hot (3.07% below tt) as
+  3 sigma.
 - Its reference current's error, with a sigma of 1% (the pin's 3%), which
   moves the responsivity by -0.84 times as much (scratch runs of the drift
   bench at tt with iref 3% high).
@@ -403,20 +447,20 @@ The results are given in the following table.
 | Temperature (C)  | Drift alone    | Mean      | Sigma     | 99.73% of dies    |
 |                  | (%)            | (%)       | (%)       | within (%)        |
 +==================+================+===========+===========+===================+
-| 0                | +6.0           | +5.6      | 1.7       | 10.5              |
+| 0                | +6.0           | +5.6      | 1.8       | 10.6              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 25               | +0.4           | +0.4      | 1.5       | 4.7               |
+| 25               | +0.4           | +0.4      | 1.6       | 4.8               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 50               | -4.6           | -4.3      | 1.5       | 8.6               |
+| 50               | -4.6           | -4.3      | 1.6       | 8.7               |
 +------------------+----------------+-----------+-----------+-------------------+
-| 75               | -9.1           | -8.5      | 1.8       | 13.5              |
+| 75               | -9.1           | -8.5      | 1.9       | 13.6              |
 +------------------+----------------+-----------+-----------+-------------------+
-| 100              | -13.3          | -12.3     | 2.3       | 18.6              |
+| 100              | -13.3          | -12.3     | 2.3       | 18.7              |
 +------------------+----------------+-----------+-----------+-------------------+
 
 At 100 C each source alone contributes as in the following table (the same
 Monte Carlo with one source drawn at a time, a scratch run of the model on
-the records of 45c06be).
+the records of 45c06be, with the gain's row on those of f4b5754).
 
 +-------------------------------+--------------------------------+--------------------------+
 | Source                        | Size                           | Error of the estimate    |
@@ -425,7 +469,7 @@ the records of 45c06be).
 +-------------------------------+--------------------------------+--------------------------+
 | dark residue                  | -52 uV mean, 98 uV sigma       | +1.0% mean, 1.9% sigma   |
 +-------------------------------+--------------------------------+--------------------------+
-| readout gain                  | 0.35% sigma                    | 0.30% sigma              |
+| readout gain                  | 0.52% sigma                    | 0.45% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
 | responsivity over process     | 1.02% sigma at 27 C            | 0.88% sigma              |
 +-------------------------------+--------------------------------+--------------------------+
@@ -444,24 +488,139 @@ predicts it within 1.6 points of the transistors (13.3% against 11.7% at
 leave mainly the residue and the process spread. The residue is the unmet
 dark_residue row of section 5.
 
+7.1 Usable range over temperature
+---------------------------------
+
+The residue is fixed in volts, so its share of the estimate grows as the
+power falls, and the error table against power above holds at 27 C only.
+The same Monte Carlo was run over power from -50 to -15 dBm at 0, 27 and
+100 C, with every die's draws as above. The usable range is the span about
+-25 dBm in which 99.73% of dies (a 3 sigma die) estimate the power within
+1 dB. Its high end is set by the readout's input range, which a 3 sigma die
+reaches at -17.7 dBm at tt, -17.0 dBm at ss_cold and -19.4 dBm at ff_hot
+(section 5), below the model's own 1 dB point near -15.1 dBm. The low ends
+are given in the following table (model, ``make model-records`` on
+f4b5754, with the spreads of the sign-off run of 2257aed).
+
++-------------+----------------------------+-----------------------------+----------------------------+
+| Temperature | Low end with the dark      | Low end with a dark reading | 99.73% bound at -30 dBm,   |
+| (C)         | reading stored at 27 C     | in the receive slots        | stored and slots (dB)      |
+|             | (dBm)                      | (dBm)                       |                            |
++=============+============================+=============================+============================+
+| 0           | -34.0                      | -35.7                       | 0.48 and 0.41              |
++-------------+----------------------------+-----------------------------+----------------------------+
+| 27          | -35.1                      | -34.6                       | 0.39 and 0.43              |
++-------------+----------------------------+-----------------------------+----------------------------+
+| 100         | -26.5                      | -29.2                       | 1.45 and 1.05              |
++-------------+----------------------------+-----------------------------+----------------------------+
+
+At 27 C the low end is set by the output's noise. At 100 C the drift of
+-13.5% (0.6 dB) takes most of the 1 dB, and with the stored reading the
+residue's 3 sigma of about -350 uV takes the rest above -26.5 dBm.
+
+A 5G millimetre-wave front end is time-division duplexed, so the power
+amplifier is off in every receive slot and the detector is dark there. The
+loop removes the residue at temperature by reading the output in the
+receive slots and subtracting that dark reading in place of the stored
+one. The output must first recover from the last burst. The dark_slot bench runs
+the channel in normal mode with a 41 GHz burst of 40 ns (2 ns ramps) at
+-25 dBm and at 0 dBm, far past the input range, and reads the output
+against a dark run of the same deck until it stays within 10 uV at the
+input (``make dark-slot`` on f74c5ee, blocks extracted). After a -25 dBm
+burst the output is back within that band 459 ns (tt), 568 ns (ss_cold)
+and 764 ns (ff_hot) after the burst ends. After a 0 dBm burst, which
+clips the output, it takes 2.1, 3.3 and 1.5 us. 6 us after the burst the
+output lies within 0.14 uV of dark. The loop may therefore read dark from
+4 us after the last burst, and averages over the rest of the slot. The
+model draws the slot's reading with the recovery bound of 10 uV at the
+input, towards the signal, and with its own noise, averaged over 16 slots,
+each as long as a signal reading. The residue moves only as the die's
+temperature does, so the average costs nothing in tracking. The error at
+-25 dBm with the slot's reading is given in the following table, next to
+the stored reading's (same Monte Carlo).
+
++------------------+----------------+---------------------------+---------------------------+
+| Temperature (C)  | Drift alone    | Stored reading: mean,     | Slot reading: mean,       |
+|                  | (%)            | sigma, 99.73% within (%)  | sigma, 99.73% within (%)  |
++==================+================+===========================+===========================+
+| 0                | +6.0           | +5.6, 1.8, 10.6           | +5.8, 1.6, 10.4           |
++------------------+----------------+---------------------------+---------------------------+
+| 25               | +0.4           | +0.4, 1.6, 4.8            | +0.2, 1.6, 4.7            |
++------------------+----------------+---------------------------+---------------------------+
+| 50               | -4.6           | -4.3, 1.6, 8.7            | -4.8, 1.5, 8.9            |
++------------------+----------------+---------------------------+---------------------------+
+| 75               | -9.1           | -8.5, 1.9, 13.6           | -9.4, 1.4, 13.3           |
++------------------+----------------+---------------------------+---------------------------+
+| 100              | -13.3          | -12.3, 2.3, 18.7          | -13.5, 1.4, 17.3          |
++------------------+----------------+---------------------------+---------------------------+
+
+With the slot's reading the residue's spread leaves the budget, and the
+spread at 100 C falls from 2.3 to 1.4%. The drift is
+untouched.
+
+7.2 Modulated input
+-------------------
+
+The responsivity of section 5 and gamma_cal are for a CW tone. A modulated
+input reads high, because the responsivity rises with power and weights the
+envelope's peaks more, by an amount set by the envelope's spread and by its
+bandwidth against the detector's. The following table gives the reading at
+-25 dBm average against a CW tone of the same power (crest bench, offset
+mode, whole envelope periods, every case settled within 0.05%, ``make
+crest`` on f4b5754, blocks extracted). The power ratio is the mean of the
+square of the instantaneous power over the square of its mean, 2 for OFDM.
+
++----------------------------------+-------+-------+---------+---------+---------+
+| Input                            | Crest | Power | tt (%)  | ss_cold | ff_hot  |
+|                                  | (dB)  | ratio |         | (%)     | (%)     |
++==================================+=======+=======+=========+=========+=========+
+| two tones, 200 MHz apart         | 3.0   | 1.50  | +0.14   | +0.22   | +0.06   |
++----------------------------------+-------+-------+---------+---------+---------+
+| eight tones, 50 MHz apart, in    | 9.0   | 5.38  | +3.75   | +4.25   | +3.34   |
+| phase                            |       |       |         |         |         |
++----------------------------------+-------+-------+---------+---------+---------+
+| sixteen tones, 25 MHz apart,     | 9.1   | 3.15  | +1.80   | +2.06   | +1.61   |
+| fixed phases                     |       |       |         |         |         |
++----------------------------------+-------+-------+---------+---------+---------+
+
+The model's reading averages the static shift over the envelope's
+instantaneous power. It reads the same cases at +1.27, +6.95 and +3.38% at
+tt and -25 dBm, at +0.14, +1.22 and +0.60% at -35 dBm, and the two tones at
++1.88% at -20 dBm, where the other envelopes' peaks run past its swept
+curves (model, ``make crest`` on f4b5754). It overstates the transistors
+by 1.0 to 3.5 points at -25 dBm, because the PTC diode's compression
+follows the envelope only as fast as its bias node does (two poles near
+0.73 ns, design notes 2.45), so it is an upper bound for envelopes faster
+than about 50 MHz. The loop's calibration assumes a CW tone. For an OFDM
+channel some hundreds of MHz wide, the reading is expected between the
+two-tone and the sixteen-tone figures, higher for narrower channels, and
+the chip must correct for the signal it sends if that error matters.
+
 8. Tester procedure at wafer sort
 =================================
 
 The tester has no 41 GHz source, so rfin stays dark (its 50 ohm source off)
 throughout. It drives tm0, tm1 and tin, sinks iref, and reads tout and tref,
-the access pins of 100 kohm, with a DC voltmeter of at least 1 Gohm, its
-probe and cabling adding at most 200 pF on each. vout and vref carry only
-the chip's ADC. The steps below were walked in one transient by the tester
-bench (``make tester``, records configuration, on 318397e, every
-analog block extracted, at tt and at slow_cold, which is ss, 1.08 V, 0 C),
-with 200 pF and 1 Gohm on each access pin, and the settling times are that
-bench's. The readings settle on the access pins' 100 kohm and 200 pF
-(20 us), and each wait is at least 1.9 times the slowest settling seen.
+the access pins of 100 kohm, with a DC voltmeter through relays on the probe
+card, its probe and cabling adding at most 200 pF on each pin. It also reads
+the chip's own ADC on vout and vref through the chip's test access. The dark
+reading that the loop subtracts is taken by that ADC with the relays open,
+so it is the mission reading of the same ADC and does not depend on the
+meter. The meter serves the screening readings, and its resistance must be
+at least 100 Mohm.
+
+The steps below were walked in one transient by the tester bench
+(``make tester``, records configuration, on f4b5754, every analog block
+extracted, at tt and at slow_cold, which is ss, 1.08 V, 0 C) with 200 pF on
+each access pin and meters of 10 Mohm, 100 Mohm and 1 Gohm, and the settling
+times are that bench's with the 1 Gohm meter. The readings settle on the
+access pins' 100 kohm and 200 pF (20 us), and each wait is at least 1.9
+times the slowest settling seen.
 
 1. Power-up. Ramp vdd to its level with iref sinking 10 uA, tm0 = tm1 = 0
-   and tin at 0.30 V. Wait 400 us after the start of a 10 us ramp. The
-   reading is within 0.1 mV of its dark value 182 us (tt) and 184 us
-   (slow_cold) after the ramp starts.
+   and tin at 0.30 V, relays closed. Wait 400 us after the start of a 10 us
+   ramp. The reading is within 0.1 mV of its dark value 182 us (tt) and
+   184 us (slow_cold) after the ramp starts.
 2. Offset mode. Set tm0 = 1. Wait 300 us, then read tout - tref. The offset
    is V_os = (tout - tref)/10 and must lie within +-4.5 mV, the
    specification's offset limit. A nominal die's reading moves by under
@@ -476,22 +635,56 @@ bench's. The readings settle on the access pins' 100 kohm and 200 pF
    9.946 (slow_cold). The first reading settles in 150 us (tt) and 155 us
    (slow_cold) after the mode edge, and each tin step within 0.1% in 140 us
    from the start of its edge.
-4. Dark reading. Set tm0 = tm1 = 0. Wait 300 us, then read tout - tref and
-   store it, because the loop subtracts it from every later reading. It
+4. Dark window. Set tm0 = tm1 = 0. Wait 300 us, then read tout - tref. It
    settles within 0.1 mV in 113 us (tt) and 116 us (slow_cold), and repeats
-   the power-up reading within 0.02 uV. The dark reading holds the
-   detector's mismatch against the replica, which offset mode cannot see.
-   It must lie within +-125 mV, which is 4.0 sigma of the dark spread of
-   section 5 (30 samples) and 3.6 sigma of its spread over 300 samples at
-   tt (3.49 mV input-referred, schematic, a run of the offset bench alone
-   on 45c06be). Each mV of input-referred dark offset below the mean takes
-   1 mV off the input range, and a die at -125 mV keeps about
-   16 mV of range at ff_hot against the 15.5 mV of detector shift at
-   -20 dBm there. A die outside the window has a detector or replica far
-   from its design, or leaves too little range.
+   the power-up reading within 0.02 uV. It holds the detector's mismatch
+   against the replica, which offset mode cannot see, and must lie within
+   +-100 mV. The window lies inside the mean and 3 sigma of the dark
+   reading over 300 mismatch samples at tt (-105 to +104 mV, offset bench
+   on 2257aed). Over the same 300 samples the input range's mean less
+   3 sigma is 18.1 mV at ff_hot, 32.5 mV at tt and 41.2 mV at ss_cold
+   (range bench on 2257aed), above the detector's shift at -20 dBm at each
+   corner, so every die inside the window holds -20 dBm at every corner.
+   The window rejects about 0.3% of dies, whose detector or replica lies
+   far from its design.
+5. Stored dark reading. With the mode unchanged, the ADC reads vout - vref
+   once with the relays closed. Then open the relays, wait 300 us, and let
+   the ADC read vout - vref again. The chip stores the second reading, and
+   the loop subtracts it from every later reading. The two readings must
+   agree within 100 uV, or the meter is below about 86 Mohm (or a probe
+   leaks) and the gain readings of step 3 are void. The second reading
+   settles within 0.1 mV in 43 us (tt) and 45 us (slow_cold) with a
+   10 Mohm meter, and at once with the others.
 
-The waits add up to 2.2 ms, and the sequence takes six DC readings (offset,
-four gain levels and dark). The test time per die is set by the tester's
+The meter's resistance moves the readings as in the following table
+(tester bench, ``make tester`` on f4b5754, nominal die). The dark reading's
+error is tout - tref against the stored reading at the output. The stored
+reading itself was the same to 0.01 uV with every meter.
+
++----------------+---------------------+---------------------+----------------------+----------------------+
+| Meter          | Dark reading on the | Step 5's two ADC    | Gain read on tout    | Offset reading on    |
+|                | access pins, error  | readings apart      | against the ADC's    | the access pins,     |
+|                | (uV at the output)  | (uV)                | gain on vout (%)     | error (uV)           |
++================+=====================+=====================+======================+======================+
+| 10 Mohm        | 779 (tt), 847       | 778 (tt), 850       | -0.99 (tt), -0.99    | 9.3 (tt), 5.2        |
+|                | (slow_cold)         | (slow_cold)         | (slow_cold)          | (slow_cold)          |
++----------------+---------------------+---------------------+----------------------+----------------------+
+| 100 Mohm       | 79 (tt), 86         | 79 (tt), 86         | -0.10 (tt), -0.10    | 0.9 (tt), 0.5        |
+|                | (slow_cold)         | (slow_cold)         | (slow_cold)          | (slow_cold)          |
++----------------+---------------------+---------------------+----------------------+----------------------+
+| 1 Gohm         | 7.9 (tt), 8.6       | 7.8 (tt), 8.5       | -0.01 (tt), -0.01    | 0.1 (tt), 0.1        |
+|                | (slow_cold)         | (slow_cold)         | (slow_cold)          | (slow_cold)          |
++----------------+---------------------+---------------------+----------------------+----------------------+
+
+Almost all of the dark reading's error is the replica moving under the
+current that the meter draws through tref (40 nA at 10 Mohm). The gain's
+error is the divider of 100 kohm against the meter on tout, -100 kohm/R.
+At the 100 Mohm bound the gain reads 0.1% low, a twentieth of the test-gain
+limit. The ADC can read the gain on vout in place of the meter, and then
+read 9.934 at tt with every meter.
+
+The waits add up to 2.5 ms, and the sequence takes six DC readings on the
+meter (offset, four gain levels and the dark window) and two on the ADC. The test time per die is set by the tester's
 own DC reading time, which this datasheet does not know. At 1 ms a reading
 it is about 8 ms.
 
@@ -516,6 +709,9 @@ A failing reading points at the blocks in the following table.
 | dark reading outside its      | the detector or the replica (mismatch, a damaged unit,   |
 | window                        | the foot), or the normal gate of the test mux            |
 +-------------------------------+----------------------------------------------------------+
+| step 5's two readings apart   | the probe card (a meter below its bound, a leaking       |
+|                               | probe or relay), not the die                             |
++-------------------------------+----------------------------------------------------------+
 
 9. Layout and integration
 =========================
@@ -527,7 +723,7 @@ kit's stock OpenROAD flow. The core has not been assembled yet, so its
 outline and pin placement are not fixed, and the channel's benches carry
 estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on
 ptcr and 6 fF on det). The drawn blocks and their pins are given in the
-following table (build/gds, made by ``make layout`` on 318397e, and
+following table (build/gds, made by ``make layout`` on 2257aed, and
 the flow's results for the decoder). Positions are from each block's lower
 left corner.
 
@@ -548,8 +744,8 @@ left corner.
 |                 |                 | and vss on Metal1 at the left, out on Metal3 at    |
 |                 |                 | the bottom (62.5, 2.9)                             |
 +-----------------+-----------------+----------------------------------------------------+
-| sapdet_feedback | 54.2 x 97.5     | out and ref on Metal2 at the bottom (27.3, 3), fb  |
-|                 |                 | on Metal2 at the top (27.3, 96.6), tout and tref   |
+| sapdet_feedback | 70.2 x 97.5     | out and ref on Metal2 at the bottom (31.3, 3), fb  |
+|                 |                 | on Metal2 at the top (31.3, 96.6), tout and tref   |
 |                 |                 | on Metal1 at the left, vss on Metal1               |
 +-----------------+-----------------+----------------------------------------------------+
 | sapdet_testmux  | 155.0 x 62.7    | select pins, tin, rep, inp, tm0, tm1 and vdd on    |
@@ -578,10 +774,12 @@ The integrator must provide the following.
   keep rfn short or the lines must be retuned.
 - Supply: vdd at 1.08 to 1.32 V, with local decoupling and a quiet return to
   vss. With the chip's logic on the same supply through 0.5 ohm and 1 nH,
-  the output moved by up to 4.57 mV at ss_cold (disturb bench, sign-off run
-  of 45c06be), above the 1 mV stretch goal.
+  the output moved by up to 4.62 mV at ss_cold (disturb bench, sign-off run
+  of 2257aed), above the 1 mV stretch goal.
 - The ADC's input on vout and vref must draw no DC current and load each pin
-  with at most 2 pF. The tester's probe goes on tout and tref only.
+  with at most 2 pF. The tester's probe goes on tout and tref only. At
+  wafer sort the ADC takes the stored dark reading (section 8), so the
+  chip's test access must reach its readings.
 - tin is left open in mission mode. tm0 and tm1 may be left open, which
   selects normal mode, or tied low (or both high) by the chip's logic.
 - After power-up the output needs about 5 us to settle (openpins bench).

@@ -50,9 +50,10 @@ the reason.
 | detector swing          | at most 20 mV  | about 27 mV peak | Follows from k. The model must carry the    |
 | at -25 dBm              |                |                  | detector's ln I0 term, not its square law.  |
 +-------------------------+----------------+------------------+---------------------------------------------+
-| R1                      | near 350 kohm  | 268 kohm         | One rhigh unit, possible because the        |
-|                         |                | (1 rhigh unit)   | replica runs at 48 uA. Sets the string's    |
-|                         |                |                  | time constant for settling (2.16).          |
+| R1                      | near 350 kohm  | 268 kohm         | One rhigh unit's value, possible because    |
+|                         |                | (3 x 3 rhigh     | the replica runs at 48 uA. Sets the         |
+|                         |                | units)           | string's time constant for settling (2.16). |
+|                         |                |                  | Nine units' area for matching (2.42).       |
 +-------------------------+----------------+------------------+---------------------------------------------+
 | bypass across R1 : R2   | 9 : 1          | 6 : 1 of 0.12 pF | The op-amp's input and the string add about |
 |                         |                | units            | 0.35 pF at fb (2.16).                       |
@@ -323,6 +324,15 @@ too small' after gmin stepping failed in the feedback string. Source stepping
 found it (dark vout 0.509 V), and so did a 1e12 ohm shunt on every node,
 which differed by 40 uV at vout. The sign-off options carry
 ``srcsteps=20``, which changes the solver's path and not the circuit.
+
+With the feedback string of 2.42 the samples were drawn again, and sample
+26 of the offset bench at ff_hot lost its operating point in the same way,
+with NaN in the rhigh units' self-heating nodes, which gmin and source
+stepping did not recover (50 source steps, 50 gmin steps and itl1=1000
+failed as well). A 1 Tohm shunt on every node (``.option rshunt=1e12``)
+finds it (dark vout 0.377 V), and on sample 1, which converges without
+it, moves the offset by 2 uV at the input and the dark output by 20 uV. The
+shunt is set in the offset bench alone, so no other bench changes.
 
 2.19 A netlist change redraws every mismatch sample
 ---------------------------------------------------
@@ -730,6 +740,262 @@ is part of the rise). The bias bank's units are merged all the same
 (its mirrors share one gate net), so the mirrors' share of the dark offset
 is drawn as one finger's, which is pessimistic.
 
+2.39 Tester's meter on the access pins
+--------------------------------------
+The tester bench read tout and tref with 1 Gohm. With 10 Mohm, a common
+voltmeter's input, the dark reading tout - tref lay 779 uV from vout - vref
+at tt (78 uV at the input, more than the 63 uV of the dark_residue row),
+and the gain read on tout fell from 9.933 to 9.835 (-0.99%, half of the
+test-gain limit). Nothing in the procedure would have noticed. Almost all
+of the dark error is the replica moving under the 40 nA that the meter
+draws through tref, and the gain error is the 100 kohm against the meter
+on tout. A buffer on each access pin was not chosen, because it would add
+an amplifier with its own offset to every tester reading.
+
+The dark reading that the loop subtracts is now taken by the chip's own ADC
+on vout and vref with the probe card's relays open, which is the mission
+reading of the same ADC, so the ADC's offset drops out of the loop as well.
+The ADC reads once more with the relays closed just before, and the two
+readings must agree within 100 uV, which flags a meter below about
+86 Mohm. The meter's bound is 100 Mohm, where the gain reads 0.10% low.
+The tester bench has a last phase in which the relays (voltage-controlled
+switches of 1 ohm and 10 Tohm) open and the ADC reading is taken, and
+``make tester`` runs it with meters of 10 Mohm, 100 Mohm and 1 Gohm at tt
+and slow_cold (f4b5754). The stored reading was -0.9152 mV at tt and
+-0.5051 mV at slow_cold with every meter. The two ADC readings lay 778,
+79 and 7.8 uV apart at tt and 850, 86 and 8.5 uV apart at slow_cold, and
+the gain on tout read 0.99%, 0.10% and 0.01% low at both corners. With
+10 Mohm the stored reading settles within 0.1 mV 43 us after the relays
+open (45 us at slow_cold), inside its 300 us wait.
+
+2.40 Range over temperature and the dark receive slot
+-----------------------------------------------------
+The estimate's error against power was given at 27 C only, where the
+stored dark reading removes the residue. The residue is fixed in volts, so
+at 100 C a die 3 sigma out reads about -350 uV of false signal, about a
+quarter of the shift at -30 dBm. models/records.py now runs the same
+Monte Carlo as the error budget over power from -50 to -15 dBm in 0.25 dB
+steps at 0, 27 and 100 C (die_errors, usable_range) and finds the span
+about -25 dBm in which 99.73% of dies estimate within 1 dB (usable_span,
+each end interpolated to the 1 dB crossing). The gain's sigma in the draws
+is now 0.52%, the process spread's 0.35% and the feedback string's mismatch
+of 0.384% (2.42) together. With the 27 C reading stored, the low end is
+-34.0, -35.1 and -26.5 dBm at 0, 27 and 100 C (``make model-records`` on
+f4b5754). The high end is the readout's input range.
+
+A time-division duplexed front end turns its power amplifier off in every
+receive slot, so the loop can read the dark output there and subtract that
+in place of the stored reading. The model draws such a reading with the
+recovery bound of 10 uV at the input, towards the signal, and its own
+noise averaged over 16 slots. The low end is then -35.7, -34.6 and
+-29.2 dBm, and at -25 dBm the sigma at 100 C falls from 2.3 to 1.4%. At
+27 C it is slightly worse than the stored reading, because the slot's
+reading adds noise where the stored one leaves no residue. At 100 C the
+drift (0.6 dB) takes most of the 1 dB.
+
+The dark_slot bench (benches/dark_slot.sp, records configuration) runs the
+channel in normal mode with a 41 GHz burst of 40 ns at -25 dBm and at
+0 dBm, after a dark run of the same deck that keeps the run's mismatch
+draw, and prints the time from the burst's end until the output stays
+within 10 uV at the input of the dark run's output at the same time (the
+band at the output is 10 uV times the normal-mode gain, read in the same
+deck from a 100 nA draw at the detector). The burst's envelope is a PWL
+source, so its corners are breakpoints, and the source is exactly zero
+after it. The largest step is 1 ns. In the burst the truncation-error
+control keeps the step well under the rf bench's 1.2 ps. Against a run
+capped at 1.2 ps throughout (800 ns, scratch runs at tt before the string
+change of 2.42), the burst's end level agreed within 0.2% and the recovery
+time after -25 dBm within 0.1% (485.3 against 484.7 ns). The dark run drifts by under 0.2 uV over the 6 us.
+``make dark-slot`` on f74c5ee read the following recovery times: 459, 568
+and 764 ns after -25 dBm at tt, ss_cold and ff_hot, and 2.13, 3.29 and
+1.48 us after 0 dBm, which clips the output (412, 503 and 252 mV below
+dark at the burst's end). 6 us after the burst every case lay within
+0.14 uV of dark and moved by under 0.05 uV over its last 100 ns.
+
+2.41 Block rows that judged their neighbours
+--------------------------------------------
+Three block rows did not judge what their block sets. The bias bank's row
+read its two mirrors on one run without mismatch, identical units at equal
+voltages, and read -2e-7% at every corner. The detector's row read its
+responsivity at 20 to 25 ns with the lines and PTC network from schematics
+and got 1198 V/W at tt against 1672 V/W on the channel. The PTC block's
+S11 row read -8.38 dB at ff_hot, 0.38 dB from its limit, set mostly by
+lines tuned for the extracted core around schematic neighbours.
+
+Each row now holds what its block sets, with its limit carried back from
+a row of the channel:
+
+- Bias bank, mirror_ratio: the replica-to-detector current ratio against 8
+  over 30 mismatch samples at tt, with both mirrors on the real detector
+  block at the channel's drain voltages (0.472 V). A ratio error of 1%
+  moves det - rep by 0.85 mV at tt (0.83 at ss_cold, 0.93 at ff_hot, the
+  detector's I/gm and 0.31 mV from its 5 kohm feed, offset_per_pct_mv).
+  The dark spread is 3.49 mV sigma (300 samples, 2.38), and the bank is
+  given a quarter of its variance, 1.75 mV sigma or 5.2 mV at 3 sigma, so
+  the ratio must stay within 6% at 3 sigma. It reads -2.8 to +3.2%
+  (sigma 1.00%).
+- Bias bank, ptc_ratio: the spread of the PTC current against seven times
+  the reference, sigma over the same samples. Most of it is the reference
+  diode's own mismatch, which moves every mirror as an iref error does and
+  the responsivity by -0.84 times as much, so it is held to the iref pin's
+  1% sigma. It reads 0.87% (mean +2.14%, the mirror's drain voltage against
+  its reference diode, which the typical die's responsivity already holds).
+  Its margin is about the sampling error of a sigma from 30 samples.
+- Detector, detector_conversion: the detector's shift over the square of
+  the 41 GHz peak at its own port rfn, the whole channel in offset mode for
+  45 ns, with the peak taken by Fourier integration over the last 5 ns. The
+  lines and PTC network bring 582 to 612 V2/W of that square per watt
+  available (schematic neighbours), so the specification's 400 V/W needs
+  0.69 /V. It reads 2.02, 2.22 and 1.64 /V at tt, ss_cold and ff_hot, and
+  creeps by under 0.17% between 20 and 45 ns. KLU reads the same within
+  4e-5 in 124 s against 203 s.
+- PTC block, ptc_rise: the rise of the block's 41 GHz resistance at rfn
+  from 27 to 100 C on its line and bias, with iref held at 10 uA. The
+  node's power transfer can rise no faster than that resistance, and the
+  drift bench's -12.39, -12.39 and -12.07% at 100 C keep 15% while the rise
+  stays above 3.55, 3.95 and 3.36%, so the row holds 4%. It reads 6.73,
+  7.14 and 6.93% at tt, ss_cold and ff_hot (663, 639 and 674 ohm at 27 C).
+- Test mux and feedback string: each keeps its unsampled ratio row, which
+  guards the drawn unit counts, and gains the same ratio over 30 mismatch
+  samples at tt at 3 sigma. The divider holds 0.5% there and reads -0.33%.
+  The feedback string missed, see 2.42.
+
+The figures above are scratch runs of each block's configuration on the
+working tree before 2b76c8d, with the named block extracted. The
+sign-off run that the datasheet gives repeats them.
+
+2.42 Feedback ratio wider than the tester's gain window
+-------------------------------------------------------
+The tester's gain window is 2% about 9.94, and the gain moves 1.04% over
+process (gain bench, ff_hot against tt, sign-off run of 45c06be), so the
+string's mismatch may take sqrt(2^2 - 1.04^2) = 1.7% at 3 sigma
+(feedback_ratio_spread). R1 was a single rhigh unit, and its mismatch
+dominated the ratio. Over 30 samples at tt the ratio error read 0.774%
+sigma and 2.37% at 3 sigma, and the closed-loop gain 0.768% sigma, so about
+1% of dies would have failed the gain screen on the string alone, and the
+power estimate carried that gain spread. The unit's spread comes mostly
+from its sheet resistance, about 0.8% for w=0.5u l=90u.
+
+The attempts, each on 30 samples at tt with the block extracted (scratch
+runs on the working tree after 2b76c8d), were the following.
+
+1. The string as it was: 0.774% sigma, 2.37% at 3 sigma, missed.
+2. R1 as two series pairs in parallel, interleaved with R2's nine units:
+   0.655% sigma, 2.01% at 3 sigma, missed (0.494% sigma over 100
+   samples, so the fixed seeds read high).
+3. R1 as three runs of three units in parallel, in one row with R2 and a
+   dummy at each end: 0.390% sigma, -1.19% at 3 sigma, met (0.343% sigma
+   over 100 samples). The gain's sigma fell to 0.384%.
+
+Wider units (w=1u l=180u, every unit, or R1 as 2 x 2 of them) were tried
+on the schematic before attempt 3. They read 0.33 and 0.22% sigma, but
+their capacitance to the substrate along R2 left the readout 4.2% and 4.5%
+off at ss_cold 1 us after a step and took the gain-mode phase margin at
+ff_hot to 60.6 and 60.1 deg, so they were not drawn. The value of R1 and
+the ratio of 9 are unchanged. The block grew from 54.2 x 97.5 to
+70.2 x 97.5 um (6844 um2). On the channel, extracted, the loop's margin
+moved from 64.86 to 64.52 deg at ff_hot, the step's error from -0.449 to
+-0.162% at ss_cold and from 0.191 to 0.312% at tt, test_gain stayed at
+1.012% at ff_hot and PSRR at 55 dB (scratch runs before and after). The
+planted fault feedback_bypass_swapped was regenerated for the new lines.
+
+2.43 Output read before it settles
+----------------------------------
+The rf bench reads the output 190 to 200 ns after the envelope starts,
+where it still has 12.1% (tt) and 17.6% (ff_hot) of its change to go
+(out_creep_pct), because the readout settles within 1% only after about
+1 us (2.7, step bench). Its output figures, 14086 and 12176 V/W in the
+sign-off run of 2257aed, are the
+output 200 ns after the RF starts, and the datasheet now names them so.
+They understate the settled output, which is the safe side for the
+specification's floor. The bench is unchanged, so the rows judge what they
+did.
+
+The settled output comes from rf_settled.sp, which runs the same channel
+(rf_channel.inc, shared with rf.sp) for 1.5 us at the same 1.2 ps largest
+step, outside the sign-off run (``make rf-settled``, about 75 minutes of
+CPU a corner). On f4b5754 (blocks extracted) it read the following.
+
++---------+-----------------+-----------------+-----------------+-----------------+
+| Corner  | Output, 200 ns  | Output, 1.5 us  | Responsivity,   | Responsivity,   |
+|         | (V/W)           | (V/W)           | 200 ns (V/W)    | 1.5 us (V/W)    |
++=========+=================+=================+=================+=================+
+| tt      | 14086           | 16529           | 1672            | 1661            |
++---------+-----------------+-----------------+-----------------+-----------------+
+| ss_cold | 14271           | 17486           | 1770            | 1757            |
++---------+-----------------+-----------------+-----------------+-----------------+
+| ff_hot  | 12176           | 14057           | 1439            | 1422            |
++---------+-----------------+-----------------+-----------------+-----------------+
+
+The 200 ns figures equal the rf bench's. The output overshoots by 1.0% (tt)
+to 3.8% (ff_hot) near 500 ns, is within 0.3% of its final value at 1 us,
+and moves by under 0.011% over the last 50 ns. The detector-to-replica
+shift read in normal mode at 200 ns lies 0.7 to 1.2% above its settled
+value, because det follows the readout's loop in normal mode (2.7). The
+responsivity row therefore reads slightly high, by far less than its
+margin over 400 V/W. On 2b76c8d, with the feedback string of one R1 unit,
+the same bench read 16526 and 14057 V/W settled at tt and ff_hot.
+
+2.44 Labels, range limits and the dark window
+---------------------------------------------
+The datasheet's Source column said "schematic" for rows simulated with six
+of the eight cells extracted, because the sign-off labels every row of a
+configuration "met on the schematic" while any listed cell has no layout
+(the lines and the mode decoder). The column now says "blocks extracted"
+for those rows, which means the six drawn analog blocks from their
+extracted layouts, the lines and the decoder from their netlists and the
+wiring between the blocks estimated (datasheet section 9), and the status
+column keeps the sign-off's own label.
+
+The input_range rows' limits were the detector's shift at -20 dBm from the
+power points of b9dbbe4. They are now taken from the power points of
+``make model-records`` on f4b5754, 15.48, 18.34 and 19.67 mV at ff_hot, tt
+and ss_cold, each rounded up to 0.1 mV, which gives the same 15.5, 18.4
+and 19.7 mV.
+
+The tester's dark window of +-125 mV passed dies to about 3.6 sigma, while
+the statement that every die holds -20 dBm rested on the input_range rows'
+3 sigma of 30 samples. The netlist change of 2.42 redrew the samples, and
+the 30-sample sigma of the dark reading fell from 3.12 to 2.32 mV at tt, so
+a window tied to 30 samples would move with every netlist. The window is
+now +-100 mV, inside the mean and 3 sigma of the dark reading over 300
+samples at tt (mean -0.05 mV, sigma 3.49 mV at the input, so -105 to
++104 mV at the output, offset bench on 2257aed). The range bench over the
+same 300 seeds reads a mean less 3 sigma of 18.1, 32.5 and 41.2 mV at
+ff_hot, tt and ss_cold (lowest die 16.8 mV at ff_hot), above the shifts at
+-20 dBm, so a die inside the window holds -20 dBm at every corner.
+
+2.45 Modulated input read through the envelope's bandwidth
+-----------------------------------------------------------
+Every figure had been for a CW tone, while the chip's signal is OFDM with
+about 10 dB of crest factor. The crest bench (benches/crest.sp, records
+configuration) drives the channel in offset mode at -25 dBm average with a
+CW tone, a two-tone 200 MHz apart, eight tones 50 MHz apart in phase (9.0 dB
+of crest) and sixteen tones 25 MHz apart with fixed phases (9.1 dB). Each
+case runs 100 ns at the 1.2 ps step and reads det - vref over 60 to 100 ns,
+whole envelope periods of every case, less a dark run of the same deck.
+Every case creeps by under 0.05% between the 20 to 60 ns and 60 to 100 ns
+windows. The deck integrates with the trapezoidal rule, set again after
+every reset because reset restores the deck's gear. Gear read the
+eight-tone 4.52% above CW at tt against 3.75% with trap, because its
+damping (2.24) shrinks with swing and so favours the peaks.
+
+The model's reading of a multi-tone (envelope_shift) averages the static
+shift over the envelope's instantaneous power. It read the error against CW
+1.8 to 8 times higher than the transistors at -25 dBm. A two-tone's error
+falls from +1.88% at a 25 MHz beat to +0.14% at 200 MHz, close to two
+poles of 0.73 ns (scratch runs at tt). Adding 4 pF at ptcr turned the
+eight-tone's +3.75% into -1.77%, and 200 fF on det in place of 6 fF took it
+to +1.64%, while CW stayed at 1699 V/W. The PTC diode's compression, which
+raises the responsivity with power, acts only as fast as its bias node
+(1.09 pF at ptcr) and the detector node follow the envelope, so the
+quasi-static model is an upper bound for envelopes faster than about
+50 MHz. At slow beats it would read low instead, because its responsivity
+rises 2.5% from -35 to -25 dBm against the transistors' 3.5% (3.3). The
+model was not given the envelope's bandwidth. The sixteen tones reach 9 dB
+of crest only with a more peaked power spread than OFDM (a mean square
+power of 3.15 against OFDM's 2 in units of the mean power squared).
+
 3. Records outside the sign-off run
 ===================================
 
@@ -805,9 +1071,12 @@ at 0 and 100 C, the power points (the model bench's transient at eight
 powers, each with reltol scaled to its shift and less a dark run) at tt,
 ss_cold and ff_hot, and then models/records.py, which writes
 build/records/responsivity_power.csv, responsivity_temperature.csv,
-error_power.csv, error_budget.csv and input_range.csv. All of it ran on
-45c06be, in the clone whose ``.ci/run`` made the sign-off run of the
-datasheet, and took 9 minutes of wall time (51 minutes of CPU). On
+error_power.csv, error_budget.csv, input_range.csv and usable_range.csv.
+Its simulations ran on f4b5754 (about 25 minutes of wall time with other
+runs sharing the machine), and models/records.py was then run again on them
+with the spreads of the sign-off run of 2257aed, which differs from
+f4b5754 only in the offset bench. On 45c06be the whole target took 9
+minutes of wall time (51 minutes of CPU). On
 318397e, before KLU, the power points' bench took about 13 minutes a corner
 alone and passed its 30 minutes with three corners and other runs sharing
 the machine, so it was given 90 minutes. Against the records of 318397e
@@ -833,13 +1102,14 @@ drift 1.6 points high at 100 C. The model bench at the three temperatures
 agrees with its own transistors within 1.01% at -25 dBm.
 
 The input range in dBm of the datasheet (section 5) comes from the range
-bench's mean and 3 sigma figures of the sign-off run of 45c06be, set
+bench's mean and 3 sigma figures of the sign-off run of 2257aed, set
 against the transistor points' shift with log shift interpolated in dBm.
 The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
-dark residue's mean and sigma from the darkdrift bench of that run (-51.7
+dark residue's mean and sigma from the darkdrift bench of that run (-51.5
 and 98.3 uV, 30 samples), the normal-mode gain's and the 27 C
 responsivity's spread over process from its gain and drift benches (0.35%
-and 1.02% sigma), the reference current's 1% sigma with a responsivity slope of
+and 1.02% sigma), the feedback string's mismatch (0.38% sigma, added to
+the gain's, 2.42), the reference current's 1% sigma with a responsivity slope of
 -0.84 (2.35), and the output noise from 100 Hz to 10 kHz (318 uV rms at
 tt). The model's NEP at 10 kHz is 97 pW/rtHz at tt against the noise
 bench's 98. The results are in the datasheet, section 7.
@@ -847,12 +1117,14 @@ bench's 98. The results are in the datasheet, section 7.
 3.4 Tester sequence
 -------------------
 ``make tester`` walks the wafer-sort sequence of the datasheet (section 8)
-in one dark transient of 2.2 ms at tt and slow_cold (benches/tester.sp,
-records configuration), reading the access pins with 200 pF and 1 Gohm on
-each. On 318397e every reading settled within its band before the end of
-its phase, with the slowest at power-up (184 us from the start of a 10 us
-ramp at slow_cold, against a 400 us wait) and in gain mode (155 us after
-the mode edge, against 300 us). The gains read 9.933 and 9.940 at tt. The
+in one dark transient of 2.5 ms at tt and slow_cold (benches/tester.sp,
+records configuration), reading the access pins with 200 pF and meters of
+10 Mohm, 100 Mohm and 1 Gohm through relays that open for the last phase,
+in which the ADC's stored reading is taken (2.39). On f4b5754 every reading
+settled within its band before the end of its phase, with the slowest at
+power-up (184 us from the start of a 10 us ramp at slow_cold, against a
+400 us wait) and in gain mode (155 us after the mode edge, against
+300 us). The gains read 9.933 and 9.940 at tt with 1 Gohm. The
 bench draws no mismatch, so the offset mode's step on a nominal die is
 under 0.1 mV. With the sink on from the start of the ramp, the iref pin
 sits below ground until the supply rises, because the bench has no ESD
@@ -867,3 +1139,11 @@ rows and 171 s for its three faults, and the six block configurations the
 rest, each under two minutes (the detector's, with its 41 GHz row, the
 longest). The rf bench, the longest run, took 601 to 612 s of analysis time a
 corner (2.38).
+
+The sign-off run of 2257aed, made in the working tree while the records of
+this section (rf_settled, the tester, crest and dark-slot benches) shared
+the machine, took 952 s for the channel's rows and 164 s for its faults,
+and the rf bench 940 to 946 s of analysis time a corner against 601 to
+612 s on an idle machine. The records outside the sign-off run take about
+75 minutes of CPU a corner for ``make rf-settled``, 13 for ``make crest``
+and 15 for ``make dark-slot``, none of them in ``.ci/run``.

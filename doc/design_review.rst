@@ -14,15 +14,24 @@ The channel as specified (a121243) was then reviewed once more with decks
 that are not part of the project, and the review gave five findings
 (DR-20 to DR-24). Their fixes add two access pins and pull-downs on the
 mode pins and keep the detector's 41 GHz node inside its block. The
-blocks, modes and signal path are unchanged.
+blocks, modes and signal path are unchanged. A review of 3ae0d56 with decks
+outside the project gave seven findings (DR-25 to DR-27 and DR-29 to
+DR-32), on the tester's meter, the range over temperature and modulation,
+block rows that could not miss, readings taken before settling, labels,
+and the set-up of the make targets. Applying the block rows' fix to the
+feedback string gave one more (DR-28). Their fixes change the tester
+procedure and the feedback string's R1, and add records outside the
+sign-off run. The blocks, modes and signal path are unchanged, so no new
+review of the plan was needed.
 
 The table below gives, for each finding, the failing case, its severity, the
 fix, and the run that covers it. Unless a row says otherwise, the figures of
 DR-1 to DR-19 come from the sign-off run that ``.ci/run`` made on a fresh
 clone of commit a1ed209 (the drawn detector, PTC network, test mux and
 op-amp simulated from their extracted layouts, the rest from schematics),
-and those of DR-20 on from the sign-off run of 318397e (every analog leaf
-block extracted), and the corner is named. The datasheet gives the figures
+those of DR-20 to DR-24 from the sign-off run of 318397e (every analog leaf
+block extracted), and those of DR-25 on from the runs that each row names,
+and the corner is named. The datasheet gives the figures
 of the later run for every row.
 
 .. list-table::
@@ -300,3 +309,117 @@ of the later run for every row.
        V/W at ff_hot. S11 stays below -8 dB for 0 to about 8.5 fF on rfn,
        and 0 to 40 fF on det moves the responsivity by 0.05% (design notes
        2.35, scratch runs).
+   * - DR-25
+     - A 10 Mohm meter on tout and tref put the dark reading tout - tref
+       779 uV from the mission reading vout - vref at the output (78 uV at
+       the input, above the dark_residue row's 63 uV), and the gain read on
+       tout 0.99% low, and nothing in the procedure would notice.
+     - high
+     - The stored dark reading is taken by the chip's ADC on vout and vref
+       with the probe card's relays open, the mission reading of the same
+       ADC. The ADC reads once more with the relays closed, and the two
+       must agree within 100 uV, which flags a meter below about 86 Mohm.
+       The meter's bound is 100 Mohm (design notes 2.39).
+     - tester bench with 10 Mohm, 100 Mohm and 1 Gohm meters at tt and
+       slow_cold (``make tester`` on f4b5754): the stored reading equal to
+       0.01 uV with every meter, the two ADC readings 778, 79 and 7.8 uV
+       apart at tt, the gain on tout 0.99, 0.10 and 0.01% low. Datasheet
+       section 8.
+   * - DR-26
+     - The error against power was given at 27 C only. With the residue's
+       3 sigma of about -350 uV at 100 C a die 3 sigma out is off by about
+       24% at -30 dBm, so the span that the tables suggested does not hold
+       at 0 and 100 C, and nothing showed how the loop could remove the
+       residue at temperature.
+     - medium
+     - The model's Monte Carlo runs over power at 0, 27 and 100 C with the
+       residue drawn, and the datasheet gives the usable range of a 3 sigma
+       die within 1 dB. The loop takes a dark reading in the receive slots
+       of the time-division duplex, and a transistor bench shows how soon
+       after a 41 GHz burst the output reads dark within 10 uV at the
+       input (design notes 2.40).
+     - ``make model-records`` on f4b5754: low end -34.0, -35.1 and -26.5 dBm
+       at 0, 27 and 100 C with the stored reading, -35.7, -34.6 and
+       -29.2 dBm with the slot's reading. dark_slot bench (``make
+       dark-slot``): the output within 10 uV at the input of dark 459 to
+       764 ns after a -25 dBm burst and 1.5 to 3.3 us after a 0 dBm burst
+       at the three corners, on f74c5ee. Datasheet section 7.1.
+   * - DR-27
+     - Block rows that could not miss or that judged their neighbours: the
+       bias bank's ratio at -2e-7% on one unsampled run, the PTC mirror's
+       ratio judged by no row, the detector's row read unsettled with
+       schematic neighbours (1198 V/W at tt against 1672 on the channel),
+       and the PTC block's S11 0.38 dB from its limit for reasons outside
+       the block.
+     - medium
+     - The bias bank's ratio over 30 mismatch samples at the channel's
+       drain voltages, its limit from the dark offset's budget, and the PTC
+       ratio's spread as a second row. The detector's shift over the square
+       of the 41 GHz peak at its own port, read settled. The PTC block's
+       rise of its 41 GHz resistance from 27 to 100 C, its limit from the
+       drift row's margin. The test mux and the feedback string gain
+       sampled rows of their ratios (design notes 2.41).
+     - block configurations in the sign-off run of 2257aed:
+       mirror_ratio +3.22% at 3 sigma against 6%, ptc_ratio 0.87%
+       sigma against 1%, detector_conversion 1.64 /V at ff_hot against
+       0.69 /V, ptc_rise 6.73% at tt against 4%, mux_ratio_spread -0.33%
+       against 0.5%.
+   * - DR-28
+     - Sampled, the feedback string's ratio read 0.774% sigma and 2.37% at
+       3 sigma, because R1 was one rhigh unit, so about 1% of dies would
+       fail the tester's 2% gain window and the power estimate carried a
+       gain spread that the error budget left out.
+     - medium
+     - R1 as three runs of three units in parallel, the same value, drawn
+       in one row with R2 and end dummies. The error budget's gain spread
+       now adds the string's mismatch (0.52% sigma in all) (design notes
+       2.42).
+     - feedback_ratio_spread -1.19% at 3 sigma (30 samples at tt, sign-off run of 2257aed) against 1.7%. Loop, step, test gain
+       and PSRR rows met in the sign-off run of 2257aed.
+   * - DR-29
+     - The rf bench reads the output at 190 to 200 ns, where it still has
+       12 to 18% of its change to go, and the datasheet gave those figures
+       as the channel's output over power.
+     - low
+     - The datasheet names them the output 200 ns after the RF starts, and
+       a records bench runs the same channel for 1.5 us for the settled
+       output (design notes 2.43). The rows are unchanged.
+     - rf_settled bench (``make rf-settled`` on f4b5754): output settled at 16529, 17486 and 14057 V/W at tt,
+       ss_cold and ff_hot against 14086, 14271 and 12176 V/W at 200 ns,
+       responsivity settled 0.7 to 1.2% below its 200 ns figure.
+   * - DR-30
+     - The Source column said "schematic" for rows simulated with six of
+       eight cells extracted. The input_range limits came from power points
+       of b9dbbe4. The dark window of +-125 mV passed dies to about 3.6
+       sigma while "every die holds -20 dBm" rested on 3 sigma.
+     - low
+     - The column says "blocks extracted" and the text says what that
+       means beside the sign-off's label. The limits are taken from the
+       power points of f4b5754 (the same 15.5, 18.4 and 19.7 mV). The
+       window is the 3 sigma spread of the dark reading over 300 samples,
+       and the range is shown over the same 300 samples (design notes
+       2.44).
+     - datasheet sections 5 and 8, ``make model-records`` on f4b5754,
+       offset and range benches over 300 samples (range over 300 samples: mean less 3 sigma 18.1, 32.5 and 41.2 mV at
+       ff_hot, tt and ss_cold).
+   * - DR-31
+     - Every figure was for a CW tone, while the chip's signal is OFDM
+       with about 10 dB of crest factor. An eight-tone of 9 dB crest read
+       4.5% above CW at tt on gear integration.
+     - medium
+     - A crest-factor bench of the channel and the model's quasi-static
+       reading of the same cases at -35, -25 and -20 dBm. The datasheet
+       gives the error against crest factor, and the model is named an
+       upper bound for envelopes faster than about 50 MHz (design notes
+       2.45).
+     - crest bench and model (``make crest`` on f4b5754): eight tones
+       +3.75, +4.25 and +3.34% at tt, ss_cold and ff_hot, sixteen tones
+       +1.80 to +2.06%, two tones +0.06 to +0.22%. Model +6.9% for eight
+       tones at tt. Datasheet section 7.2.
+   * - DR-32
+     - ``make rf`` and ``make test`` relied on the Python packages being
+       installed by hand.
+     - low
+     - Both depend on ``make setup``, which installs requirements.txt with
+       pip, as .ci/run does through ``make test``.
+     - ``.ci/run`` on a fresh clone with an empty HOME.

@@ -48,33 +48,34 @@ design failure and its fix, are doc/design_notes.rst.
 ## 2. Results
 
 The following table gives the binding rows of the specification from
-`signoff run signoff/sapdet.toml` in the `.ci/run` of a fresh clone of
-45c06be (982 s of wall time). Each figure is the worst over the corners tt,
-ss_cold and ff_hot. The status is as the sign-off prints it, and it labels
-the channel schematic because the input lines and the mode decoder enter as
-netlists beside the six extracted blocks. The run ends in `SIGNOFF OPEN`
-and the channel is not signed off, because the project's own dark_residue
-row is unmet (-347 uV at 3 sigma against 63 uV, recorded out of reach). The
-datasheet, section 5, holds every row.
+`signoff run signoff/sapdet.toml` on 2257aed. Each figure is the worst over
+the corners tt, ss_cold and ff_hot. The six drawn analog blocks were
+simulated from their extracted layouts, the input lines and the mode
+decoder from their netlists, and the wiring between the blocks is
+estimated, so the sign-off labels the channel's rows "met on the
+schematic". The run ends in `SIGNOFF OPEN` and the channel is not signed
+off, because the project's own dark_residue row is unmet (-346 uV at 3
+sigma against 63 uV, recorded out of reach). The datasheet, section 5,
+holds every row.
 
 | Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| responsivity, 41 GHz, -25 dBm | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 45c06be |
-| responsivity drift, 0 to 100 C | <= 15% | 12.4% | tt | met on the schematic | drift, 45c06be |
-| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 45c06be |
-| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.46 mV (30 samples) | tt | met on the schematic | offset, 45c06be |
-| supply rejection at 100 kHz | >= 30 dB | 55.1 dB | tt | met on the schematic | psrr, 45c06be |
-| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 45c06be |
-| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 45c06be |
-| channel output over power, tt | >= 3800 V/W | 13916 V/W | tt | met on the schematic | rf, 45c06be |
-| channel output over power | >= 3800 V/W | 12059 V/W | ff_hot | met on the schematic | rf, 45c06be |
-| phase margin of the readout loop | >= 60 deg | 64.9 deg | ff_hot | met on the schematic | loop, 45c06be |
-| model against transistors | <= 10% | 0.81% | ss_cold | met on the schematic | model, 45c06be |
-| mode decoder bench failures | 0 | 0 | | met | logic, 45c06be |
-| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 45c06be |
-| mode decoder violations | 0 | 0 | | met | flow, 45c06be |
-| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 45c06be |
-| output disturbance from the chip's logic (stretch) | <= 1 mV | 4.57 mV | ss_cold | missed on the schematic | disturb, 45c06be |
+| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 2257aed |
+| responsivity drift, 0 to 100 C | <= 15% | 12.4% | tt | met on the schematic | drift, 2257aed |
+| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 2257aed |
+| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.45 mV (30 samples) | tt | met on the schematic | offset, 2257aed |
+| supply rejection at 100 kHz | >= 30 dB | 55.0 dB | tt | met on the schematic | psrr, 2257aed |
+| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 2257aed |
+| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 2257aed |
+| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14086 V/W | tt | met on the schematic | rf, 2257aed |
+| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12176 V/W | ff_hot | met on the schematic | rf, 2257aed |
+| phase margin of the readout loop | >= 60 deg | 64.5 deg | ff_hot | met on the schematic | loop, 2257aed |
+| model against transistors | <= 10% | 0.81% | ss_cold | met on the schematic | model, 2257aed |
+| mode decoder bench failures | 0 | 0 | | met | logic, 2257aed |
+| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 2257aed |
+| mode decoder violations | 0 | 0 | | met | flow, 2257aed |
+| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 2257aed |
+| output disturbance from the chip's logic (stretch) | <= 1 mV | 4.62 mV | ss_cold | missed on the schematic | disturb, 2257aed |
 
 ## 3. Tools and set-up
 
@@ -105,7 +106,10 @@ run are make targets on records/sapdet_records.toml: `make crossings` (short
 benches at the crossing corners), `make drift-seeds` (drift over 30 mismatch
 samples), `make model-records` (the model over power and temperature, its
 error budget and the transistor points it is drawn against, at tt, ss_cold
-and ff_hot), `make tester` (the wafer-sort sequence in one transient) and
+and ff_hot), `make tester` (the wafer-sort sequence in one transient, with
+three meters), `make rf-settled` (the rf bench's channel for 1.5 us),
+`make dark-slot` (the output's recovery after a 41 GHz burst), `make crest`
+(the reading of multi-tone inputs against CW, transistors and model) and
 `make sweep-power` (the detector's responsivity from -40 to -20 dBm at tt,
 read in offset mode over 25 ns). `make curves` draws the datasheet's curves
 and `make layout-picture` the layout picture. Their results are in the design
