@@ -530,8 +530,15 @@ input (``make dark-slot`` on f74c5ee, blocks extracted). After a -25 dBm
 burst the output is back within that band 459 ns (tt), 568 ns (ss_cold)
 and 764 ns (ff_hot) after the burst ends. After a 0 dBm burst, which
 clips the output, it takes 2.1, 3.3 and 1.5 us. 6 us after the burst the
-output lies within 0.14 uV of dark. The loop may therefore read dark from
-4 us after the last burst, and averages over the rest of the slot. The
+output lies within 0.14 uV of dark. Bursts of 300 ns recover more slowly,
+in 1.03 and 0.82 us after -25 dBm and 2.99 and 3.45 us after 0 dBm at tt
+and ss_cold (scratch runs of the same bench on f74c5ee), because the
+feedback string's slow tenth (design notes 2.40) drains what the burst
+leaves on fb. The loop should start its dark reading no earlier than 4 us
+after the last burst and average it over the rest of the slot. That wait
+holds 0.55 us of margin over the slowest case simulated. Bursts longer than
+300 ns, and a long burst at ff_hot, have not been simulated, so the wait
+is not established for the slot lengths of a real frame. The
 model draws the slot's reading with the recovery bound of 10 uV at the
 input, towards the signal, and with its own noise, averaged over 16 slots,
 each as long as a signal reading. The residue moves only as the die's

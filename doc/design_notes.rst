@@ -810,7 +810,23 @@ time after -25 dBm within 0.1% (485.3 against 484.7 ns). The dark run drifts by 
 and 764 ns after -25 dBm at tt, ss_cold and ff_hot, and 2.13, 3.29 and
 1.48 us after 0 dBm, which clips the output (412, 503 and 252 mV below
 dark at the burst's end). 6 us after the burst every case lay within
-0.14 uV of dark and moved by under 0.05 uV over its last 100 ns.
+0.14 uV of dark and moved by under 0.05 uV over its last 100 ns. On the
+current netlist a 0.1 ns largest step read 459.3 and 2134.5 ns against
+458.9 and 2134.5 ns at 1 ns (tt).
+
+Runs of the same deck with a 300 ns hold read 1.03 us (-25 dBm) and
+2.99 us (0 dBm) at tt, and 0.82 and 3.45 us at ss_cold (scratch runs on
+f74c5ee). Under overload the amplifier's input falls 0.58 V, and the input
+pair's common source, which is also its bulk, moves 0.48 V and couples onto
+fb through the pair's gate capacitance. fb is left 43 mV (40 ns burst) to
+75 mV (300 ns) above the string's division, and the output stays railed
+until that drains with R2 and its bypass (245 ns at tt, 398 ns at
+ss_cold). In range, the string's slow tenth leaves a 0.5% overshoot that
+decays with the same time constant and sets the 1 us recovery. A clamp
+holding inp within about 0.1 V below vref, or a shorter string time
+constant (which R1's share of the test gain limits, 2.16), would shorten
+it. Neither was evaluated. Bursts longer than 300 ns and a long burst at
+ff_hot were not run.
 
 2.41 Block rows that judged their neighbours
 --------------------------------------------
