@@ -3,7 +3,11 @@ sapdet disturb bench
 * disturb.sp                           output under a toggling buffer bank
 * ==============================================================================
 * The channel and 16 sg13g2_buf_8 share a supply that is fed through 0.5 ohm
-* and 1 nH. The bank toggles at 100 MHz from 100 ns on.
+* and 1 nH. The bank toggles at 100 MHz from 100 ns on. The output's shift
+* has settled within a few uV by 800 ns, so it is read as the mean over the
+* last ten clock periods, and the ten before show that it has stopped
+* moving. The row takes the larger of that shift and the highest excursion
+* from the quiet output at any instant after the bank starts.
 
 .param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
 
@@ -64,12 +68,29 @@ c15    n15 0 100f
 c16    n16 0 100f
 
 .option method=gear reltol=1e-4
-.tran 20p 300n
+.tran 20p 1.2u
 
-.meas tran quiet    avg par('v(vout)-v(vref)') from=60n  to=100n
-.meas tran high     max par('v(vout)-v(vref)') from=100n to=300n
-.meas tran low      min par('v(vout)-v(vref)') from=100n to=300n
-.meas tran supply_pp pp v(vdd)       from=100n to=300n
-.meas tran disturb_mv param='1000*max(high-quiet, quiet-low)'
+.meas tran quiet     avg par('v(vout)-v(vref)') from=60n  to=100n
+.meas tran before    avg par('v(vout)-v(vref)') from=1.0u to=1.1u
+.meas tran settled   avg par('v(vout)-v(vref)') from=1.1u to=1.2u
+.meas tran high      max par('v(vout)-v(vref)') from=100n to=1.2u
+.meas tran low       min par('v(vout)-v(vref)') from=100n to=1.2u
+.meas tran ripple    pp  par('v(vout)-v(vref)') from=1.1u to=1.2u
+.meas tran supply_pp pp  v(vdd)                 from=100n to=1.2u
+.meas tran quiet_pp  pp  v(xdut.xcore.vddq)     from=1.1u to=1.2u
+.meas tran vdd_low   min v(vdd)                 from=100n to=1.2u
+.meas tran out_quiet avg v(vout)                from=60n  to=100n
+.meas tran out_high  max v(vout)                from=100n to=1.2u
+.meas tran out_low   min v(vout)                from=100n to=1.2u
+.meas tran tail_quiet avg par('v(vdd)-v(xdut.xcore.xamp.tail)') from=60n to=100n
+.meas tran tail_low  min par('v(vdd)-v(xdut.xcore.xamp.tail)') from=100n to=1.2u
+.meas tran quiet_drop avg par('v(vdd)-v(xdut.xcore.vddq)') from=60n to=100n
+
+.meas tran shift_mv   param='1000*(settled-quiet)'
+.meas tran creep_uv   param='1e6*(settled-before)'
+.meas tran peak_mv    param='1000*max(high-quiet, quiet-low)'
+.meas tran ripple_mv  param='1000*ripple'
+.meas tran vout_peak_mv param='1000*max(out_high-out_quiet, out_quiet-out_low)'
+.meas tran disturb_mv param='max(abs(shift_mv), peak_mv)'
 
 .end

@@ -47,6 +47,11 @@ rtout2 tout2 0     1g
 ctref2 tref2 0     {ctester}
 rtref2 tref2 0     1g
 
+* The offset mode's operating point at tt is lost in the feedback string's
+* self-heating nodes, as in the offset bench, and a 1 Tohm shunt on every
+* node finds it.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 let margins = vector(6)

@@ -10,10 +10,11 @@ xlines rfin rfn ptcn ptcr vss                 sapdet_lines
 xbias  iref det vref ptcr vdd vss             sapdet_bias
 xptc   rfn ptcn ptcr vss                      sapdet_ptc
 xdet   rfn det vref vss                       sapdet_detector
-xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
+xsup   vdd vddq iref vss                      sapdet_supply
+xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vddq vss
 +      sapdet_mode
 xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      tm0 tm1 vdd vss sapdet_testmux
++      tm0 tm1 vddq vss sapdet_testmux
 xamp   inp fb vout iref vdd vss               sapdet_opamp
 xfb    vout fb vref tout tref vss             sapdet_feedback
 cwrfn  rfn    vss    3f
@@ -29,10 +30,11 @@ xlines rfin rfn ptcn ptcr vss                 sapdet_lines
 xbias  iref det vref ptcr vdd vss             sapdet_bias
 xptc   rfn ptcn ptcr vss                      sapdet_ptc
 xdet   rfn det vref vss                       sapdet_detector
-xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
+xsup   vdd vddq iref vss                      sapdet_supply
+xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vddq vss
 +      sapdet_mode
 xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      tm0 tm1 vdd vss sapdet_testmux
++      tm0 tm1 vddq vss sapdet_testmux
 xamp   inp fb amp iref vdd vss                sapdet_opamp
 xfb    vout fb vref tout tref vss             sapdet_feedback
 cwrfn  rfn    vss    3f

@@ -34,6 +34,14 @@ let psrr = 20*log10(10/worst)
 echo psrr_vout_db = $&psrr_vout
 echo psrr_readout_db = $&psrr_readout
 echo psrr_db = $&psrr
+
+* supply gain of the readout up the spectrum of the chip's logic, printed
+* for the datasheet
+foreach hertz 1e6 1e7 1e8 1e9
+  ac lin 1 $hertz $hertz
+  let gain = 20*log10(mag(v(vout) - v(vref)))
+  echo supply_gain_db_$hertz = $&gain
+end
 .endc
 
 .end

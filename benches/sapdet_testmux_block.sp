@@ -12,6 +12,7 @@ sapdet_testmux block bench
 .include ../cells/sapdet_detector.sp
 .include ../cells/sapdet_bias.sp
 .include ../cells/sapdet_opamp.sp
+.include ../cells/sapdet_supply.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and pins
@@ -46,10 +47,11 @@ xptc   rfn   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   rep   0                   sapdet_detector
 xbias  iref  det   rep   ptcr vdd 0          sapdet_bias
 
-xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd 0
+xsup   vdd   vddq  iref 0                     sapdet_supply
+xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vddq 0
 +      sapdet_mode
 xmux   det rep tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      tm0 tm1 vdd 0 sapdet_testmux
++      tm0 tm1 vddq 0 sapdet_testmux
 
 * op-amp as a follower, so that inp sees its real input
 xamp   inp   out   out   iref  vdd 0         sapdet_opamp

@@ -11,6 +11,7 @@
 .include sapdet_mode.sp
 .include sapdet_opamp.sp
 .include sapdet_feedback.sp
+.include sapdet_supply.sp
 
 .subckt sapdet_core rfn ptcn ptcr vout vref tout tref tin iref tm0 tm1 vdd vss
 
@@ -19,11 +20,15 @@ xbias  iref det vref ptcr vdd vss             sapdet_bias
 xptc   rfn ptcn ptcr vss                      sapdet_ptc
 xdet   rfn det vref vss                       sapdet_detector
 
+* decoupling, the mirror gate's hold, and the quiet supply that keeps the
+* digital gates' ripple off the mux switches
+xsup   vdd vddq iref vss                      sapdet_supply
+
 * mode decode and input selection
-xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vdd vss
+xmode  tm0 tm1 sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b vddq vss
 +      sapdet_mode
 xmux   det vref tin inp sel_det sel_det_b sel_rep sel_rep_b sel_tap sel_tap_b
-+      tm0 tm1 vdd vss sapdet_testmux
++      tm0 tm1 vddq vss sapdet_testmux
 
 * ------------------------------------------------------------------------------
 * estimated wiring between the blocks

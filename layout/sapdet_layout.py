@@ -954,6 +954,122 @@ def bias():
     label("Metal1", "vss", 0, well_bottom - 1.1)
 
 # ------------------------------------------------------------------------------
+# Core decoupling, mirror hold and quiet supply
+# ------------------------------------------------------------------------------
+
+
+def supply():
+    decap  = {"w": "130u",  "l": "2u",    "ng": "13"}
+    series = {"w": "0.5u",  "l": "33u",   "b": "0"}
+    quiet  = {"w": "36.5u", "l": "36.5u"}
+
+    spine      = 3.0        # vss on Metal1 and Metal2 along the left edge
+    vdd_x      = (3.5, 6.5) # vdd on Metal1 beside it
+    well_x     = 7.0
+    well_y     = 3.0
+    active_x   = 7.5
+    finger     = 10.0
+    row_w      = 31.24      # active of a 13 finger row at l=2u
+    column_gap = 1.0
+    tap_gap    = 0.5        # row active to ntap active
+    gate_gap   = 0.92       # two rows sharing one gate bar, their pSD 0.32 apart
+    bar        = (0.18, gate_gap - 0.18)
+    gate_strap = 2.0        # Metal2 over each gate bar
+    pitch      = 0.5        # gate contacts along a bar
+    series_x   = 7.8        # vdd end of the rhigh body
+    series_y   = 1.5        # centre line of the rhigh body, below the well
+    mim_x      = 4.0
+    mim_y      = 3.0
+    mim_size   = float(quiet["w"][:-1])
+
+    def contacts(x1, x2):
+        count = int((x2 - x1 - 0.4) / pitch) + 1
+        start = (x1 + x2) / 2 - (count - 1) * pitch / 2
+        return [start + i * pitch for i in range(count)]
+
+    def to_tap(stripes, y1, y2):
+        for stripe in stripes:
+            rect("Metal1", stripe.left, y1, stripe.right, y2)
+
+    # Vertical order. Two columns of eight rows, the rows in pairs that share
+    # a gate bar, with an ntap strip below, between and above the pairs. The
+    # top pair holds the mirror gate, so its bar goes to pbias.
+    gate_nets = ["vss", "vss", "vss", "pbias"]
+    y = well_y + 0.5
+    taps = [y]
+    rows = []
+    y += 1.0 + tap_gap
+    for net in gate_nets:
+        rows.append((y, 1, net))
+        y += finger + gate_gap
+        rows.append((y, -1, net))
+        y += finger + tap_gap
+        taps.append(y)
+        y += 1.0 + tap_gap
+    well_top = taps[-1] + 1.5
+    columns = [active_x, active_x + row_w + column_gap]
+    right = columns[-1] + row_w + 0.5
+
+    # decoupling and hold rows, every stripe to its ntap strip
+    for index, (row_y, side, net) in enumerate(rows):
+        gates = []
+        for column_x in columns:
+            device = place("pmos", decap, column_x, row_y)
+            stripes = shapes_of(device, "Metal1")
+            active = shapes_of(device, "Activ")[0]
+            gates += shapes_of(device, "GatPoly")
+            if side > 0:
+                to_tap(stripes, taps[index // 2] + 0.5, active.bottom)
+            else:
+                to_tap(stripes, active.top, taps[index // 2 + 1] + 0.5)
+        if side < 0:
+            continue
+
+        # one bar across both columns also takes the gates of the row above
+        x1, x2 = gates[0].left, gates[-1].right
+        strap_y = gate_contact(x1, x2, active.top, 1, contacts(x1, x2), gate_gap / 2, bar, bar)
+        via_stack(x1, active.top + bar[0], x2, active.top + bar[1], "Metal1", "Metal2")
+        if net == "vss":
+            track("Metal2", 0.0, right, strap_y, gate_strap)
+        else:
+            track("Metal2", x1, right, strap_y, gate_strap)
+            hold_y = strap_y
+
+    # ntap strips on vdd, joined to its spine
+    for tap_y in taps:
+        place("ntap1", {"w": um(right - 0.5 - active_x), "l": "1u"}, active_x, tap_y)
+        rect("Metal1", vdd_x[0], tap_y + 0.03, active_x + 0.5, tap_y + 0.97)
+    rect("NWell", well_x, well_y, right, well_top)
+    rect("Metal1", vdd_x[0], 0.0, vdd_x[1], well_top)
+
+    # substrate ties under the vss spine
+    place("ptap1", {"w": "1u", "l": um(well_top - 1.0)}, 1.0, 0.5)
+    rect("Metal1", 0.0, 0.0, spine, well_top)
+    via_stack(0.0, 0.0, spine, well_top, "Metal1", "Metal2")
+
+    # MIM over the rows, bottom plate out to the vss spine on Metal5
+    place("cmim", quiet, mim_x, mim_y)
+    plate = (mim_y - MIM_MARGIN, mim_y + mim_size + MIM_MARGIN)
+    rect("Metal5", 0.0, plate[0], mim_x, plate[1])
+    via_stack(0.0, plate[0], spine, plate[1], "Metal2", "Metal5")
+
+    # rhigh below the well, vdd end to the spine and vddq end up to the top plate
+    resistor = place("rhigh", series, series_x + 33.0, series_y - 0.25, quarter_turns=1)
+    ends = sorted(shapes_of(resistor, "Metal1"), key=lambda box: box.left)
+    low, high = ends[0], ends[-1]
+    rect("Metal1", vdd_x[1] - 0.1, low.bottom, low.right, low.top)
+    quiet_x, quiet_y = high.center().x, high.center().y
+    riser("Metal1", quiet_x, 0.0, quiet_y, 0.3)
+    via(quiet_x, quiet_y, "Metal1", "TopMetal1")
+    rect("TopMetal1", mim_x + mim_size - 1.5, quiet_y, quiet_x + TOP_PAD / 2, mim_y + 1.0)
+
+    # ports on the bottom edge, pbias on the right
+    label("Metal2", "vss",   spine / 2, 0.3)
+    label("Metal1", "vdd",   sum(vdd_x) / 2, 0.3)
+    label("Metal1", "vddq",  quiet_x, 0.3)
+    label("Metal2", "pbias", right - 0.5, hold_y)
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -964,6 +1080,7 @@ BLOCKS = {
     "sapdet_opamp":    opamp,
     "sapdet_feedback": feedback,
     "sapdet_bias":     bias,
+    "sapdet_supply":   supply,
 }
 
 # KLayout exits with 0 after sys.exit("message"), so the message is written

@@ -4,7 +4,7 @@
 
 KLAYOUT       ?= klayout
 LAYOUT_SCRIPT := layout/sapdet_layout.py
-DRAWN         := sapdet_detector sapdet_ptc sapdet_testmux sapdet_opamp sapdet_feedback sapdet_bias
+DRAWN         := sapdet_detector sapdet_ptc sapdet_testmux sapdet_opamp sapdet_feedback sapdet_bias sapdet_supply
 DRAWN_GDS     := $(DRAWN:%=build/gds/%.gds)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -2,7 +2,7 @@
 # merged.mk                           extracted netlists with merged fingers
 # =============================================================================
 
-MERGED       := sapdet_detector sapdet_ptc sapdet_testmux sapdet_opamp sapdet_bias sapdet_feedback
+MERGED       := sapdet_detector sapdet_ptc sapdet_testmux sapdet_opamp sapdet_bias sapdet_feedback sapdet_supply
 MERGED_SPICE := $(MERGED:%=build/merged/%.spice)
 
 .PHONY: merged

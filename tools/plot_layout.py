@@ -8,7 +8,8 @@ import os
 
 import pya
 
-BLOCKS = ["sapdet_detector", "sapdet_ptc", "sapdet_opamp", "sapdet_testmux", "sapdet_feedback", "sapdet_bias"]
+BLOCKS = ["sapdet_detector", "sapdet_ptc", "sapdet_opamp", "sapdet_testmux", "sapdet_feedback", "sapdet_bias",
+          "sapdet_supply"]
 GAP    = 10.0
 
 # ------------------------------------------------------------------------------

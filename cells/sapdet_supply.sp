@@ -1,0 +1,37 @@
+* ==============================================================================
+* sapdet_supply.sp                     core decoupling and quiet logic supply
+* ==============================================================================
+
+.subckt sapdet_supply vdd vddq pbias vss
+
+* ------------------------------------------------------------------------------
+* core decoupling, 37 to 40 pF
+* ------------------------------------------------------------------------------
+* PMOS in inversion, gate on vss and well on vdd like every other PMOS of
+* the core. Accumulation with the well on vss leaked less but lost a fifth
+* of its value at 1.08 V and reached its charge only through the well.
+* Twelve rows of 13 fingers of 10u/2u keep the channel's series resistance
+* low. The leakage is about 1.4 uA at ff, 100 C.
+xdec   vdd    vss    vdd  vdd  sg13_lv_pmos w=1560u l=2u ng=156
+
+* ------------------------------------------------------------------------------
+* mirror gate held to vdd, 11 pF
+* ------------------------------------------------------------------------------
+* Against the 1 pF on the iref pin, the reference diode alone let pbias lag
+* vdd above 1 MHz, and the readout's supply gain rose to -8 dB at 10 MHz
+* (tt). Four rows of the decoupling's fingers bring it to -17 dB. More
+* capacitance helps that band further but raises the ripple that the
+* chip's logic leaves at the output, and its gate leakage is taken from the
+* reference current (about 20 nA at ff, 100 C).
+xhold  vdd    pbias  vdd  vdd  sg13_lv_pmos w=520u l=2u ng=52
+
+* ------------------------------------------------------------------------------
+* quiet supply for the mode decoder and the mux
+* ------------------------------------------------------------------------------
+* 100 kohm and 2 pF, a 0.8 MHz corner. Only leakage flows, so the drop
+* stays in the mV range, and vddq settles within 1 us of power-up. The MIM
+* capacitor leaks nothing and sits over the decoupling rows.
+xrq    vdd    vddq   vss       rhigh        w=0.5u l=33u
+xcq    vddq   vss              cap_cmim     w=36.5u l=36.5u
+
+.ends sapdet_supply
