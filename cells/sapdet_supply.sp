@@ -18,8 +18,8 @@ xdec   vdd    vss    vdd  vdd  sg13_lv_pmos w=1560u l=2u ng=156
 * mirror gate held to vdd, 11 pF
 * ------------------------------------------------------------------------------
 * Against the 1 pF on the iref pin, the reference diode alone let pbias lag
-* vdd above 1 MHz, and the readout's supply gain rose to -8 dB at 10 MHz
-* (tt). Four rows of the decoupling's fingers bring it to -17 dB. More
+* vdd above 1 MHz, and the readout's supply gain rose to -9 dB at 10 MHz
+* (tt). Four rows of the decoupling's fingers bring it to -18 dB. More
 * capacitance helps that band further but raises the ripple that the
 * chip's logic leaves at the output, and its gate leakage is taken from the
 * reference current (about 20 nA at ff, 100 C).

@@ -24,7 +24,8 @@ pins of 100 kohm.
 Every figure in this datasheet is an ngspice simulation on the kit's models
 or a result of the kit's stock OpenROAD flow. A channel figure marked
 *schematic* comes from a run in which every drawn analog block (detector,
-PTC network, bias bank, op-amp, feedback string and test mux) was simulated
+PTC network, bias bank, op-amp, feedback string, test mux and supply block)
+was simulated
 from its extracted layout, with the input lines, the mode decoder's cells
 and the estimated wiring between the blocks from their schematics. The
 sign-off marks such a run schematic, because the lines and the decoder have
@@ -58,6 +59,8 @@ Q of 20.
    replica, 8 units, each behind 5 k, on foot --- vref --[R1]--- fb ---[R2]-------------------+
                                                    +-[100 k]- tref
    sapdet_bias: PMOS mirror bank from iref     sapdet_mode: tm0, tm1 (pulled down) -> gate enables
+   sapdet_supply: 38 pF from vdd to vss, 11 pF from pbias (iref) to vdd, and vddq
+                  (100 kohm, 2 pF) for sapdet_mode and the gates and wells of sapdet_testmux
 
 3. Pins
 =======
@@ -130,12 +133,12 @@ difference.
 5. Electrical characteristics
 =============================
 
-The characteristics below come from the sign-off run of commit 2257aed
+The characteristics below come from the sign-off run of commit 1b1c624
 (``signoff run signoff/sapdet.toml``), at the corners tt (tt, 1.2 V, 27 C),
 ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 100 C, bcs
 passives), unless a row names another run. The figure is the worst over the
 corners, with its corner. A row marked 30 samples is judged on 30
-fixed-seed mismatch samples. The source "blocks extracted" means the six
+fixed-seed mismatch samples. The source "blocks extracted" means the seven
 drawn analog blocks simulated from their extracted layouts, the input
 lines and the mode decoder from their netlists, and the wiring between the
 blocks estimated (section 9). The sign-off labels these rows "met on the
@@ -149,16 +152,16 @@ the specification is given in the following table.
 | -25 dBm, detector to     |                   | at ss_cold), 200 ns after  |         | extracted |           |
 | replica                  |                   | the RF starts              |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| responsivity drift from  | within 15%        | 12.4%                      | tt      | blocks    | drift     |
+| responsivity drift from  | within 15%        | 12.4%                      | ss_cold | blocks    | drift     |
 | 27 C, 0 to 100 C         |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | input reflection, 40.5   | <= -8 dB          | -17.1 dB                   | ff_hot  | blocks    | s11       |
 | to 42.5 GHz              |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| amplifier offset before  | within 4.5 mV     | -1.45 mV (mean and 3       | tt      | blocks    | offset    |
+| amplifier offset before  | within 4.5 mV     | -1.71 mV (mean and 3       | tt      | blocks    | offset    |
 | trim, input-referred     |                   | sigma, 30 samples)         |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| supply rejection at 100  | >= 30 dB          | 55.0 dB                    | tt      | blocks    | psrr      |
+| supply rejection at 100  | >= 30 dB          | 54.8 dB                    | tt      | blocks    | psrr      |
 | kHz                      |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | test-mode gain against   | <= 2%             | 1.01%                      | ff_hot  | blocks    | gain      |
@@ -167,17 +170,17 @@ the specification is given in the following table.
 | supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | blocks    | power     |
 | included                 |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 14086 V/W, 200 ns after    | tt      | blocks    | rf        |
+| channel output over      | >= 3800 V/W       | 14084 V/W, 200 ns after    | tt      | blocks    | rf        |
 | power, -25 dBm, at tt    |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 12176 V/W, 200 ns after    | ff_hot  | blocks    | rf        |
+| channel output over      | >= 3800 V/W       | 12172 V/W, 200 ns after    | ff_hot  | blocks    | rf        |
 | power, -25 dBm           |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| phase margin of the      | >= 60 deg         | 64.5 deg (gain mode, ADC   | ff_hot  | blocks    | loop      |
-| readout loop             |                   | alone; 66.7 with the       |         | extracted |           |
+| phase margin of the      | >= 60 deg         | 64.6 deg (gain mode, ADC   | ff_hot  | blocks    | loop      |
+| readout loop             |                   | alone; 66.8 with the       |         | extracted |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model against            | <= 10%            | 0.81%                      | ss_cold | model,    | model     |
+| model against            | <= 10%            | 0.64%                      | ss_cold | model,    | model     |
 | transistors, output at   |                   |                            |         | blocks    |           |
 | -25 dBm                  |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -193,9 +196,9 @@ the specification is given in the following table.
 | NEP at 10 kHz, 27 C      | <= 150 pW/rtHz    | 98 pW/rtHz, an estimate    | tt      | blocks    | noise     |
 | (stretch)                |                   | from .noise                |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| output disturbance from  | <= 1 mV           | 4.62 mV, not met           | ss_cold | blocks    | disturb   |
-| the chip's logic         |                   |                            |         | extracted |           |
-| (stretch)                |                   |                            |         |           |           |
+| output disturbance from  | <= 1 mV           | 0.63 mV, the larger of the | ff_hot  | blocks    | disturb   |
+| the chip's logic         |                   | settled shift and the peak |         | extracted |           |
+| (stretch)                |                   | over 1.1 us                |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 
 The project holds rows of its own, given in the following table.
@@ -206,26 +209,26 @@ The project holds rows of its own, given in the following table.
 | readout error 1 us after | within 1%         | +0.31%                     | tt      | blocks    | step      |
 | a 100 nA step            |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output, mean less 3 | >= 0.23 V         | 0.297 V (30 samples)       | ff_hot  | blocks    | offset    |
+| dark output, mean less 3 | >= 0.23 V         | 0.294 V (30 samples)       | ff_hot  | blocks    | offset    |
 | sigma                    |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input pair tail's        | >= 0.15 V         | 0.157 V (30 samples)       | ss_cold | blocks    | offset    |
+| input pair tail's        | >= 0.15 V         | 0.158 V (30 samples)       | ss_cold | blocks    | offset    |
 | source-drain voltage,    |                   |                            |         | extracted |           |
 | mean less 3 sigma        |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark offset moved from   | within 63 uV      | -347 uV (30 samples), not  | tt      | blocks    | darkdrift |
+| dark offset moved from   | within 63 uV      | -380 uV (30 samples), not  | tt      | blocks    | darkdrift |
 | 27 C at 0 or 100 C,      |                   | met                        |         | extracted |           |
 | input-referred           |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | model's drift from 27 C  | <= 15%            | 13.4%                      | ss_cold | model     | model     |
 | at 0 and 100 C, -25 dBm  |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| input range: detector    | >= 15.5 mV at     | 17.9 mV at ff_hot, 32.3 at | each    | blocks    | range     |
-| shift passed within 1%   | ff_hot, 18.4 at   | tt, 41.0 at ss_cold (30    |         | extracted |           |
+| input range: detector    | >= 15.5 mV at     | 17.7 mV at ff_hot, 32.2 at | each    | blocks    | range     |
+| shift passed within 1%   | ff_hot, 18.4 at   | tt, 40.8 at ss_cold (30    |         | extracted |           |
 | of the small-signal      | tt, 19.7 at       | samples)                   |         |           |           |
 | gain, mean less 3 sigma  | ss_cold           |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| dark output with tm0 and | within 1 mV       | 0.14 uV                    | ss_cold | blocks    | openpins  |
+| dark output with tm0 and | within 1 mV       | 0.15 uV                    | ss_cold | blocks    | openpins  |
 | tm1 open, against both   |                   |                            |         | extracted |           |
 | driven low               |                   |                            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
@@ -236,13 +239,36 @@ The project holds rows of its own, given in the following table.
 
 The dark offset left after the 27 C reading is not met. Its best figure
 after four recorded attempts was -330 uV at the 3 sigma end (sign-off run
-of a1ed209), and it reads -346 uV here (mean -52 uV, sigma 98 uV), against
+of a1ed209), and it reads -380 uV here (mean -50 uV, sigma 110 uV), against
 63 uV, which is 5% of the -25 dBm signal at the 400 V/W floor. Over 300
 samples at tt its sigma reads 97 uV (schematic, a run of the darkdrift bench
 alone, design notes 2.38). The detector's own mismatch against the replica
 dominates. Section 7 carries it into the power estimate's error, and
-section 7.1 shows how a dark reading in the receive slots removes it. The
-supply disturbance row is a stretch goal and is not met either.
+section 7.1 shows how a dark reading in the receive slots removes it.
+
+The readout's supply gain, the change of vout - vref for each volt of
+ripple on vdd at the pins, is given in the following table (psrr bench,
+sign-off run of 1b1c624, blocks extracted). The chip's supply ripple in each
+band, times this gain, must stay below the output error that its loop can
+accept.
+
++---------+---------+---------+---------+---------+---------+
+| Corner  | 100 kHz | 1 MHz   | 10 MHz  | 100 MHz | 1 GHz   |
+|         | (dB)    | (dB)    | (dB)    | (dB)    | (dB)    |
++=========+=========+=========+=========+=========+=========+
+| tt      | -57.4   | -29.7   | -18.5   | -39.0   | -44.2   |
++---------+---------+---------+---------+---------+---------+
+| ss_cold | -36.1   | -23.2   | -19.4   | -38.6   | -43.5   |
++---------+---------+---------+---------+---------+---------+
+| ff_hot  | -57.6   | -29.2   | -19.8   | -39.6   | -44.8   |
++---------+---------+---------+---------+---------+---------+
+
+Above the readout loop's 1.2 to 1.7 MHz crossing the loop no longer
+corrects the output, and the gain peaks near 10 MHz. The supply block holds
+the mirror gate to vdd there (without it the gain at 10 MHz read -9 dB at
+tt). Under the disturb bench's buffer bank, which leaves 0.09 to 0.13 V
+peak to peak on vdd with the supply block's decoupling, vout - vref moved
+by at most 0.63 mV and vout alone, against vss, by up to 1.22 mV (ff_hot).
 
 The rf bench reads the output and the responsivity 190 to 200 ns after the
 RF starts, before the readout has settled (12.1% of the output's change
@@ -285,13 +311,18 @@ the available powers in the following table.
 | ff_hot  | 28.3            | -17.5          | 17.9            | -19.4          | 15.5              |
 +---------+-----------------+----------------+-----------------+----------------+-------------------+
 
+The range columns come from the sign-off run of 2257aed. The supply block's
+instances redrew the mismatch samples of 1b1c624, whose means read 42.4,
+51.0 and 28.4 mV and whose 3 sigma ends read 32.2, 40.8 and 17.7 mV at tt,
+ss_cold and ff_hot, within 0.2 mV of the table.
+
 Above its range the output leaves its 1% window and then clips near 0.05 V
 (tt) to 0.09 V (ff_hot), so the chip must treat a reading past the range as
 out of range and not as a power. Every die holds -20 dBm at every corner.
 
 The dark reading itself, which the chip stores at wafer sort (section 8),
-has a mean of -0.77 mV and a sigma of 2.32 mV input-referred at tt (offset
-bench, 30 samples). The amplifier's own offset has a sigma of 0.47 mV. The
+has a mean of +0.17 mV and a sigma of 2.78 mV input-referred at tt (offset
+bench, 30 samples). The amplifier's own offset has a sigma of 0.56 mV. The
 30 samples read the dark spread low. Over 300 samples at tt (blocks
 extracted, a run of the offset bench alone on 2257aed) the dark reading's
 mean is -0.05 mV and its sigma 3.49 mV, so vout - vref dark lies within
@@ -328,8 +359,18 @@ the following table.
 +-----------------+--------------------------+--------------+--------------------+-----------+
 | sapdet_testmux  | divider ratio            | within 0.5%  | -0.12% at ff_hot   | 9722 um2  |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_opamp    | phase margin on the      | >= 60 deg    | 64.7 deg at ff_hot | 6247 um2  |
+| sapdet_opamp    | phase margin on the      | >= 60 deg    | 64.4 deg at ff_hot | 6247 um2  |
 |                 | channel's loop bench     |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_supply   | decoupling from vdd to   | >= 30 pF     | 37.9 pF at ss_cold | 6911 um2  |
+|                 | vss at 100 MHz           |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_supply   | vddq below vdd at        | >= 30 dB     | 38.8 dB at ff_hot  |           |
+|                 | 100 MHz, decoder and mux |              |                    |           |
+|                 | on vddq                  |              |                    |           |
++-----------------+--------------------------+--------------+--------------------+-----------+
+| sapdet_supply   | mirror gate's lag behind | <= -18 dB    | -21.5 dB at ff_hot |           |
+|                 | vdd at 10 MHz            |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
 
 The feedback string's row reads near zero by construction, since its ratio
@@ -730,7 +771,7 @@ kit's stock OpenROAD flow. The core has not been assembled yet, so its
 outline and pin placement are not fixed, and the channel's benches carry
 estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on
 ptcr and 6 fF on det). The drawn blocks and their pins are given in the
-following table (build/gds, made by ``make layout`` on 2257aed, and
+following table (build/gds, made by ``make layout`` on 1b1c624, and
 the flow's results for the decoder). Positions are from each block's lower
 left corner.
 
@@ -762,10 +803,22 @@ left corner.
 | sapdet_mode     | 94 x 94 (die)   | routed by the stock flow; six cells and eight port |
 |                 |                 | buffers on a 59 um core                            |
 +-----------------+-----------------+----------------------------------------------------+
+| sapdet_supply   | 71.5 x 96.7     | vss on Metal2 and vdd on Metal1, 3 um spines along |
+|                 |                 | the left edge (x 0 to 3 and 3.5 to 6.5), vddq on   |
+|                 |                 | Metal1 at the bottom (41.1, 0.3), pbias on Metal2  |
+|                 |                 | at the right edge (71.0, 84.2)                     |
++-----------------+-----------------+----------------------------------------------------+
 
 .. figure:: layout.png
 
    The drawn blocks side by side (``make layout-picture``).
+
+When the core is assembled in one layout, the supply block is placed
+beside the op-amp and the bias bank. Its vdd and vss spines join the core's
+supply rails, its pbias strap joins the bias bank's pbias lane, and vddq
+runs to the mode decoder and the test mux alone. The block's 6911 um2 add
+about a fifth to the drawn blocks' 37000 um2 (the decoder counted at its
+die), and its 2 pF MIM already sits over its decoupling rows.
 
 The integrator must provide the following.
 
@@ -779,10 +832,11 @@ The integrator must provide the following.
   extracted blocks with the wire estimates above. S11 stays below -8 dB for
   0 to about 8.5 fF of wiring on rfn (design notes 2.35), so the core must
   keep rfn short or the lines must be retuned.
-- Supply: vdd at 1.08 to 1.32 V, with local decoupling and a quiet return to
-  vss. With the chip's logic on the same supply through 0.5 ohm and 1 nH,
-  the output moved by up to 4.62 mV at ss_cold (disturb bench, sign-off run
-  of 2257aed), above the 1 mV stretch goal.
+- Supply: vdd at 1.08 to 1.32 V. The core carries 38 pF of its own
+  decoupling. With the chip's logic on the same supply through 0.5 ohm and
+  1 nH, vout - vref moved by at most 0.63 mV (disturb bench, sign-off run of
+  1b1c624). The chip's supply ripple times the supply gain of section 5
+  sets the output's error in each band, which is largest near 10 MHz.
 - The ADC's input on vout and vref must draw no DC current and load each pin
   with at most 2 pF. The tester's probe goes on tout and tref only. At
   wafer sort the ADC takes the stored dark reading (section 8), so the

@@ -96,6 +96,13 @@ the reason.
 | model module            | model/sapdet.py| models/          | The bench, readers and records sit beside   |
 |                         |                | sapdet_model.py  | the equations in one folder.                |
 +-------------------------+----------------+------------------+---------------------------------------------+
+| core supply             | vdd straight   | sapdet_supply:   | The chip's logic on the shared supply moved |
+|                         | to every block | 38 pF of         | the output by 5.4 mV, through the mode      |
+|                         |                | decoupling,      | decoder's outputs and the mirror and        |
+|                         |                | 11 pF on pbias,  | op-amp sources (2.46).                      |
+|                         |                | vddq for decoder |                                             |
+|                         |                | and mux          |                                             |
++-------------------------+----------------+------------------+---------------------------------------------+
 
 2. Design failures, causes and fixes
 ====================================
@@ -1012,6 +1019,182 @@ model was not given the envelope's bandwidth. The sixteen tones reach 9 dB
 of crest only with a more peaked power spread than OFDM (a mean square
 power of 3.15 against OFDM's 2 in units of the mean power squared).
 
+2.46 Output disturbed by the chip's logic on the shared supply
+---------------------------------------------------------------
+The disturb bench shares the channel's vdd with 16 sg13g2_buf_8 toggling at
+100 MHz, fed through 0.5 ohm and 1 nH. It used to stop at 300 ns, where its
+highest point (4.62 mV at ss_cold, sign-off run of 2257aed) was still
+rising. Run for 2 us on 3336daf (blocks extracted, scratch copy), the mean
+of each 100 ns window settled within 15 uV from about 700 ns on, and the
+readout read as follows.
+
++---------+---------------+---------------+---------------+
+| Corner  | vdd, peak to  | Settled shift | Peak          |
+|         | peak (V)      | (mV)          | excursion (mV)|
++=========+===============+===============+===============+
+| tt      | 0.485         | +0.73         | 1.62          |
++---------+---------------+---------------+---------------+
+| ss_cold | 0.286         | +4.84         | 5.36          |
++---------+---------------+---------------+---------------+
+| ff_hot  | 0.677         | -0.09         | 1.82          |
++---------+---------------+---------------+---------------+
+
+The bench now runs 1.2 us. It reads the settled shift as the mean of
+vout - vref over the last ten clock periods against its quiet value, prints
+the change from the ten periods before (creep_uv, under 5 uV at every
+corner), and takes the larger of the settled shift and the peak excursion
+after the bank starts. The supply network and the bank are unchanged.
+
+The paths were found with a scratch deck in which every block's supply pin
+was fed either from the shared vdd or from a clean source, and the bias
+bank and the op-amp were split so that each output device and each stage
+could be moved alone (schematics of those two, the rest extracted, 1.2 us,
+ss_cold, on 3336daf). The following table gives the split.
+
++------------------------------------------+---------------+---------------+---------------+
+| Case                                     | Settled shift | Peak (mV)     | Output ripple |
+|                                          | (mV)          |               | (mV p-p)      |
++==========================================+===============+===============+===============+
+| every block on the shared vdd            | 2.97          | 3.60          | 1.10          |
++------------------------------------------+---------------+---------------+---------------+
+| every block on the clean supply          | 0.0002        | 0.002         | 0.003         |
++------------------------------------------+---------------+---------------+---------------+
+| mode decoder alone on the shared vdd     | 2.68          | 2.72          | 0.11          |
++------------------------------------------+---------------+---------------+---------------+
+| mux wells and pull-down gates alone      | -0.13         | 0.20          | 0.13          |
++------------------------------------------+---------------+---------------+---------------+
+| bias bank alone                          | -0.24         | 8.87          | 13.4          |
++------------------------------------------+---------------+---------------+---------------+
+| op-amp first stage alone                 | -0.48         | 3.40          | 1.44          |
++------------------------------------------+---------------+---------------+---------------+
+| op-amp second stage alone                | 0.11          | 9.29          | 13.7          |
++------------------------------------------+---------------+---------------+---------------+
+| all but the mode decoder                 | 0.01          | 0.76          | 1.15          |
++------------------------------------------+---------------+---------------+---------------+
+| all but the decoder and the mux          | -0.04         | 0.77          | 1.22          |
++------------------------------------------+---------------+---------------+---------------+
+| all, mirror gate held to vdd by 100 pF   | 8.08          | 9.65          | 2.90          |
++------------------------------------------+---------------+---------------+---------------+
+| all, vss returned through 0.5 ohm, 1 nH  | 6.06          | 7.24          | 2.09          |
++------------------------------------------+---------------+---------------+---------------+
+
+Two paths remain. The mode decoder's high outputs follow vdd, so the ripple
+reaches the gates of the closed detector switch, whose on-resistance it
+modulates most at ss_cold, where the switch has the least gate drive. That
+path alone moved the settled output by 2.68 mV (0.45 mV at tt, 0.06 mV at
+ff_hot). The bias bank and the op-amp each put over 10 mV of ripple on the
+output alone but largely cancel, because the mirror gate follows vdd through
+the reference diode. Together they leave 1.2 mV peak to peak at ss_cold and
+2.5 and 3.6 mV at tt and ff_hot, where the supply ripple is larger. Holding
+the mirror gate to vdd by 100 pF upset that cancellation and made both
+paths worse. The replica and its foot, and the return through vss, carry
+nothing in this bench, because vss is ideal there.
+
+Every attempt below was simulated with the other drawn blocks extracted and
+the new block from its schematic, on 3336daf and the working tree after it
+(scratch runs of the disturb bench at the three corners). The last line is
+the sign-off run of 1b1c624, with the new block extracted as well.
+
++-------------------------------------------+---------------+---------------+---------------+
+| Attempt                                   | tt (mV)       | ss_cold (mV)  | ff_hot (mV)   |
++===========================================+===============+===============+===============+
+| before, 2 us                              | 1.62          | 5.36          | 1.82          |
++-------------------------------------------+---------------+---------------+---------------+
+| 1, quiet supply for decoder and mux       | 1.28          | 0.63          | 2.11          |
++-------------------------------------------+---------------+---------------+---------------+
+| 2, with 40 pF of accumulation decoupling  | 0.49          | 0.40          | 0.47          |
++-------------------------------------------+---------------+---------------+---------------+
+| 2, decoupling in inversion (DR-35)        | 0.48          | 0.45          | 0.52          |
++-------------------------------------------+---------------+---------------+---------------+
+| 3, mirror gate held by 30 pF as well      | 0.64          | 0.65          | 0.77          |
++-------------------------------------------+---------------+---------------+---------------+
+| 3, held by 10 pF                          | 0.50          | 0.51          | 0.60          |
++-------------------------------------------+---------------+---------------+---------------+
+| 3, held by 11 pF in the block             | 0.50          | 0.51          | 0.61          |
++-------------------------------------------+---------------+---------------+---------------+
+| design, block extracted (1b1c624)         | 0.52          | 0.51          | 0.63          |
++-------------------------------------------+---------------+---------------+---------------+
+
+Attempt 1 feeds the mode decoder and the mux's wells, pull-down gates and
+select gates from vddq, 100 kohm (rhigh) and 2 pF from vdd. Only leakage
+flows there, 77 nA at ff_hot (7.7 mV of drop) and about 1 nA at ss_cold,
+and vddq lies 39 to 47 dB below vdd at 100 MHz. It removed the settled
+shift (-0.01 to -0.18 mV) but left the bias and op-amp ripple, so tt and
+ff_hot still missed. No series element can go in the analog blocks'
+supply, because the input pair's tail keeps only 7 mV above its limit at
+ss_cold (input_headroom).
+
+Attempt 2 adds 40 pF of decoupling from vdd to vss in the core. It cut the
+shared supply's ripple about fivefold (0.09 to 0.13 V peak to peak) and met
+the row at every corner. It was first PMOS in accumulation, gate on vdd and
+well on vss. The design review (DR-35) found that it lost a fifth of its
+value at 1.08 V, reached its charge only through the well and put a well on
+vss beside the wells on vdd, so it is now PMOS in inversion, gate on vss and
+well on vdd, in twelve rows of 13 fingers of 10u/2u. The block draws
+1.54 uA at ff_hot and 0.05 uA at ss_cold (block bench, schematic), most of
+it the decoupling's gate leakage.
+
+Attempt 3 addresses the band below the bank's clock. An AC sweep of the
+readout's supply gain (psrr bench, tt, scratch run with the decoupling)
+read -29, -9 and -28 dB at 1, 10 and 100 MHz. pbias lagged vdd above 1 MHz against the 1 pF
+on the iref pin, and the PMOS sources of the mirror and the op-amp then saw
+the ripple. Holding pbias to vdd took the 10 MHz figure from -8 dB to
+-17 dB with 10 pF and -22 dB with 30 pF (an AC copy of the path deck), but
+raised the 100 MHz disturbance, so 11 pF
+(four more rows of the decoupling's fingers, gate on pbias) was kept. Its
+gate leakage, about 20 nA at ff, 100 C, is taken from the reference
+current. The sign-off run of 1b1c624 gives the readout's supply gain in the
+following table.
+
++---------+---------+---------+---------+---------+
+| Corner  | 1 MHz   | 10 MHz  | 100 MHz | 1 GHz   |
++=========+=========+=========+=========+=========+
+| tt      | -29.7   | -18.5   | -39.0   | -44.2   |
++---------+---------+---------+---------+---------+
+| ss_cold | -23.2   | -19.4   | -38.6   | -43.5   |
++---------+---------+---------+---------+---------+
+| ff_hot  | -29.2   | -19.8   | -39.6   | -44.8   |
++---------+---------+---------+---------+---------+
+
+The three parts are one leaf block, sapdet_supply (cells/sapdet_supply.sp),
+drawn at 71.5 x 96.7 um (6911 um2) with the 2 pF MIM over the decoupling
+rows and signed off in its own configuration (DRC 0, LVS match). Its rows
+judge what it sets: at least 30 pF of decoupling at 100 MHz (37.9 pF at
+ss_cold), vddq at least 30 dB below vdd at 100 MHz with the decoder and
+the mux on it (38.8 dB at ff_hot), and the mirror gate's lag behind vdd at
+10 MHz at most -18 dB with the bias bank and the iref pin's 1 pF (-21.5 dB
+at ff_hot), all extracted. In the sign-off run of 1b1c624 the supply power
+at tt reads 214.9 uW against 214.6 uW, PSRR 54.8 dB against 55.0 dB, the
+phase margin 64.6 deg against 64.5 deg, and the test gain, settling, NEP
+and open-pin rows are unchanged to the figures given. The new instances redrew the mismatch samples, which
+moved the offset and the dark residue (2.44 describes the same effect).
+
+The chip's own supply network was varied around the design (scratch runs
+of the disturb bench on 1b1c624, blocks extracted). A chip decoupling of
+2 nF and 0.1 ohm at the bank's supply took the row to 0.016 and 0.023 mV at
+ss_cold and ff_hot. With 1 ohm of grid between the bank and the core it
+read 0.27 and 0.34 mV, and with tm0 and tm1 driven low by sg13g2_buf_1
+cells on the shared vdd 0.52 and 0.63 mV, the same as with quiet pins. With
+vss also returned through 0.5 ohm and 1 nH it read 0.38, 0.42 and 0.45 mV
+at tt, ss_cold and ff_hot. In the sign-off run of 1b1c624 the input pair's
+tail dips from 0.168 to 0.125 V of source-drain voltage at ss_cold while
+the supply rings, 25 mV above its 0.1 V knee, and vout alone moves by 0.96
+to 1.22 mV against vss.
+
+For the assembled core the block must sit beside the op-amp and the bias
+bank, with its vdd and vss spines on the core's supply rails and its pbias
+strap, on the right edge, joined to the bias bank's pbias lane. Its
+6911 um2 add about a fifth to the drawn blocks' 37000 um2.
+
+2.47 Loop bench lost its operating point in offset mode
+-------------------------------------------------------
+With the supply block in the channel, the loop bench's offset-mode case at
+tt found no operating point (gmin and source stepping failed in the
+feedback string's self-heating nodes), so the stability row had no value
+in the working tree's first sign-off run. The bench now sets the same
+1 Tohm node shunt as the offset bench (2257aed), and reads 64.6 deg at
+ff_hot, as before.
+
 3. Records outside the sign-off run
 ===================================
 
@@ -1163,3 +1346,8 @@ and the rf bench 940 to 946 s of analysis time a corner against 601 to
 612 s on an idle machine. The records outside the sign-off run take about
 75 minutes of CPU a corner for ``make rf-settled``, 13 for ``make crest``
 and 15 for ``make dark-slot``, none of them in ``.ci/run``.
+
+The sign-off run of 1b1c624, made in the working tree, took 814 s for the
+channel, its faults included (165 s). The disturb bench, now 1.2 us long,
+took 211 to 230 s of analysis time a corner against about 100 s for the
+300 ns bench.

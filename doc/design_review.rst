@@ -24,6 +24,16 @@ procedure and the feedback string's R1, and add records outside the
 sign-off run. The blocks, modes and signal path are unchanged, so no new
 review of the plan was needed.
 
+The supply disturbance row gave one finding of its own (DR-33), whose fix
+adds a leaf block, the core's decoupling and a quiet supply for the mode
+decoder and the mux. That change of the plan was given, with the
+specification and nothing else, to one reviewer who had no part in it,
+while the block's first cut was being drawn. The review, by hand
+calculation, gave five findings (DR-34 to DR-38). Their fixes turned the
+decoupling into PMOS in inversion and added the hold on the mirror gate
+before the block was drawn again, and added prints and recorded variants to
+the disturb bench.
+
 The table below gives, for each finding, the failing case, its severity, the
 fix, and the run that covers it. Unless a row says otherwise, the figures of
 DR-1 to DR-19 come from the sign-off run that ``.ci/run`` made on a fresh
@@ -423,3 +433,73 @@ of the later run for every row.
      - Both depend on ``make setup``, which installs requirements.txt with
        pip, as .ci/run does through ``make test``.
      - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - DR-33
+     - The output moved by 4.62 mV at ss_cold under the toggling buffer
+       bank (sign-off run of 2257aed), read at 300 ns while still rising.
+       Run to 2 us it settled at +4.84 mV with a 5.36 mV peak (scratch
+       copy of 3336daf). The mode decoder's high outputs carried the ripple
+       to the detector switch's gates, and the bias bank and op-amp left
+       1.2 to 3.6 mV of ripple at the output.
+     - medium
+     - The disturb bench reads the settled shift and the peak over 1.2 us.
+       A new leaf block, sapdet_supply, feeds the decoder and the mux from
+       vddq (100 kohm and 2 pF) and decouples the core's supply with 38 pF
+       (design notes 2.46).
+     - disturb bench, sign-off run of 1b1c624: 0.52, 0.51 and 0.63 mV at
+       tt, ss_cold and ff_hot (blocks extracted), settled shift -0.21 to
+       -0.28 mV, creep under 5 uV.
+   * - DR-34
+     - The 40 pF decouples the bench's supply only because it sits on the
+       buffer bank's own node. A chip with 2 nF of its own decoupling gains
+       little from it, while the bias and op-amp path still puts 2 to
+       3 mV of ripple at the output at the bench's ripple, and the
+       readout's supply gain over frequency was not stated.
+     - medium
+     - The psrr bench prints the readout's supply gain at 1, 10, 100 MHz
+       and 1 GHz, and the datasheet gives it for the chip's budget. The
+       sweep showed -9 dB at 10 MHz (tt), where pbias lagged vdd against
+       the iref pin's 1 pF, so 11 pF now holds pbias to vdd (-18.5 to
+       -19.8 dB at 10 MHz).
+       Variants of the disturb bench with 2 nF at the bank, 1 ohm of grid
+       and logic-driven mode pins are recorded (design notes 2.46).
+     - psrr bench at every corner in the sign-off run of 1b1c624, and the
+       supply block's gate_lag row (-21.5 dB at ff_hot, extracted).
+   * - DR-35
+     - PMOS in accumulation with its well on vss gave 32 pF of its 40 pF
+       at 1.08 V, reached its charge only through the well's body, and
+       put a large well on vss beside the core's wells on vdd.
+     - medium
+     - PMOS in inversion, gate on vss and well on vdd, in fingers of
+       10u/2u. The block draws 1.54 uA at ff_hot against 0.13 uA.
+     - supply block's decoupling row, 37.9 pF at ss_cold, extracted.
+   * - DR-36
+     - The decoupling resonates with the bench's 1 nH near 0.8 GHz with a
+       Q of about 10 (an impedance near 50 ohm against 5 ohm for the bare
+       inductor).
+     - medium
+     - Not changed. The bench's transient includes the ring, and the
+       supply's peak-to-peak ripple still fell from 0.29 to 0.69 V to 0.09
+       to 0.13 V, because the bank's edges put most of their energy above
+       the resonance. In a chip, its own decoupling sets the resonance
+       (0.02 mV with 2 nF at the bank). No damping resistor was
+       tried, and the channel's series resistance of the inversion
+       fingers, which would damp it, is not in the kit's model.
+     - disturb bench and its recorded variants.
+   * - DR-37
+     - The supply dips while it rings, and at ss_cold the input pair's tail
+       had only 7 mV above its headroom limit.
+     - medium
+     - The disturb bench prints the tail's lowest source-drain voltage.
+       At ss_cold it dips from 0.168 to 0.125 V (sign-off run of
+       1b1c624), above the 0.1 V knee, and the row holds.
+     - disturb bench, tail_low.
+   * - DR-38
+     - The bench left vss ideal, drove the mode pins from quiet sources,
+       and did not say whether it read vout or vout - vref.
+     - low
+     - The row reads vout - vref, and vout alone is printed (0.96 to
+       1.22 mV of peak excursion). Variants with vss also returned through
+       0.5 ohm and 1 nH and with the mode pins driven by sg13g2_buf_1
+       cells on the shared vdd read 0.38 to 0.45 mV and 0.52 to 0.63 mV
+       (scratch runs on 1b1c624, design notes 2.46).
+     - disturb bench variants, recorded outside the sign-off run.

@@ -14,8 +14,8 @@ can check the readout at wafer sort, and the tester reads the outputs through
 two access pins of 100 kohm.
 
 Every analog leaf block (detector, PTC network, bias bank, op-amp, feedback
-string and test mux) is drawn in KLayout from the kit's PCells and simulated
-from its extracted layout. The input lines stay outside the core as lumped
+string, test mux, and the supply block with the core's decoupling) is drawn in
+KLayout from the kit's PCells and simulated from its extracted layout. The input lines stay outside the core as lumped
 inductors. The mode decoder has a self-checking Icarus bench and is placed and
 routed by the kit's stock OpenROAD flow. A Python model in numpy and scipy
 takes its parameters from block simulations at each corner and predicts the
@@ -43,39 +43,40 @@ design failure and its fix, are doc/design_notes.rst.
  replica, 8 units, each behind 5 k, on foot --- vref ---[R1]--- fb ---[R2]-----------------+
                                                  +-[100 k]- tref
  sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 (pulled down) -> gate enables
+ sapdet_supply: 38 pF vdd to vss, 11 pF pbias to vdd, vddq (100 kohm, 2 pF) for sapdet_mode and the mux
 ```
 
 ## 2. Results
 
 The following table gives the binding rows of the specification from
-`signoff run signoff/sapdet.toml` on 2257aed. Each figure is the worst over
-the corners tt, ss_cold and ff_hot. The six drawn analog blocks were
+`signoff run signoff/sapdet.toml` on 1b1c624. Each figure is the worst over
+the corners tt, ss_cold and ff_hot. The seven drawn analog blocks were
 simulated from their extracted layouts, the input lines and the mode
 decoder from their netlists, and the wiring between the blocks is
 estimated, so the sign-off labels the channel's rows "met on the
 schematic". The run ends in `SIGNOFF OPEN` and the channel is not signed
-off, because the project's own dark_residue row is unmet (-346 uV at 3
+off, because the project's own dark_residue row is unmet (-380 uV at 3
 sigma against 63 uV, recorded out of reach). The datasheet, section 5,
 holds every row.
 
 | Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 2257aed |
-| responsivity drift, 0 to 100 C | <= 15% | 12.4% | tt | met on the schematic | drift, 2257aed |
-| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 2257aed |
-| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.45 mV (30 samples) | tt | met on the schematic | offset, 2257aed |
-| supply rejection at 100 kHz | >= 30 dB | 55.0 dB | tt | met on the schematic | psrr, 2257aed |
-| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 2257aed |
-| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 2257aed |
-| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14086 V/W | tt | met on the schematic | rf, 2257aed |
-| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12176 V/W | ff_hot | met on the schematic | rf, 2257aed |
-| phase margin of the readout loop | >= 60 deg | 64.5 deg | ff_hot | met on the schematic | loop, 2257aed |
-| model against transistors | <= 10% | 0.81% | ss_cold | met on the schematic | model, 2257aed |
-| mode decoder bench failures | 0 | 0 | | met | logic, 2257aed |
-| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 2257aed |
-| mode decoder violations | 0 | 0 | | met | flow, 2257aed |
-| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 2257aed |
-| output disturbance from the chip's logic (stretch) | <= 1 mV | 4.62 mV | ss_cold | missed on the schematic | disturb, 2257aed |
+| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 1b1c624 |
+| responsivity drift, 0 to 100 C | <= 15% | 12.4% | ss_cold | met on the schematic | drift, 1b1c624 |
+| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 1b1c624 |
+| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.71 mV (30 samples) | tt | met on the schematic | offset, 1b1c624 |
+| supply rejection at 100 kHz | >= 30 dB | 54.8 dB | tt | met on the schematic | psrr, 1b1c624 |
+| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 1b1c624 |
+| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 1b1c624 |
+| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 1b1c624 |
+| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 1b1c624 |
+| phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 1b1c624 |
+| model against transistors | <= 10% | 0.64% | ss_cold | met on the schematic | model, 1b1c624 |
+| mode decoder bench failures | 0 | 0 | | met | logic, 1b1c624 |
+| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 1b1c624 |
+| mode decoder violations | 0 | 0 | | met | flow, 1b1c624 |
+| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 1b1c624 |
+| output disturbance from the chip's logic, settled or peak (stretch) | <= 1 mV | 0.63 mV | ff_hot | met on the schematic | disturb, 1b1c624 |
 
 ## 3. Tools and set-up
 
@@ -120,7 +121,7 @@ notes, section 3, and in the datasheet.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per leaf block, the core and the top |
-| layout/ | the KLayout script that draws the six analog leaf blocks into build/gds |
+| layout/ | the KLayout script that draws the seven analog leaf blocks into build/gds |
 | rtl/ | mode decoder in SystemVerilog and its Yosys script |
 | tb/ | self-checking Icarus bench of the mode decoder and its runner |
 | flow/ | the stock OpenROAD flow's configuration for the mode decoder, its runner and report readers |
