@@ -1350,4 +1350,5 @@ and 15 for ``make dark-slot``, none of them in ``.ci/run``.
 The sign-off run of 1b1c624, made in the working tree, took 814 s for the
 channel, its faults included (165 s). The disturb bench, now 1.2 us long,
 took 211 to 230 s of analysis time a corner against about 100 s for the
-300 ns bench.
+300 ns bench. ``.ci/run`` on a fresh clone of 53fd9d0 took 1060 s of wall
+time, with the seven block configurations.
