@@ -78,7 +78,6 @@ c16    n16 0 100f
 .meas tran ripple    pp  par('v(vout)-v(vref)') from=1.1u to=1.2u
 .meas tran supply_pp pp  v(vdd)                 from=100n to=1.2u
 .meas tran quiet_pp  pp  v(xdut.xcore.vddq)     from=1.1u to=1.2u
-.meas tran vdd_low   min v(vdd)                 from=100n to=1.2u
 .meas tran out_quiet avg v(vout)                from=60n  to=100n
 .meas tran out_high  max v(vout)                from=100n to=1.2u
 .meas tran out_low   min v(vout)                from=100n to=1.2u

@@ -9,6 +9,7 @@ sapdet_bias block bench
 .include ../cells/sapdet_ptc.sp
 .include ../cells/sapdet_detector.sp
 .include ../cells/sapdet_bias.sp
+.include ../cells/sapdet_supply.sp
 .include ../cells/sapdet_opamp.sp
 
 * ------------------------------------------------------------------------------
@@ -33,6 +34,7 @@ xlines rfin  rfn   ptcn  ptcr 0              sapdet_lines
 xptc   rfn   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   rep   0                   sapdet_detector
 xbias  pbias idet  irep  iptc vdd 0          sapdet_bias
+xsup   vdd   vddq  iref 0                     sapdet_supply
 
 * ammeters on the reference and the three mirror outputs
 vpbias iref  pbias 0

@@ -8,6 +8,7 @@ sapdet_feedback block bench
 .include ../cells/sapdet_feedback.sp
 .include ../cells/sapdet_opamp.sp
 .include ../cells/sapdet_bias.sp
+.include ../cells/sapdet_supply.sp
 .include ../cells/sapdet_detector.sp
 .include ../cells/sapdet_ptc.sp
 .include ../cells/sapdet_lines.sp
@@ -38,6 +39,7 @@ xlines rfin  rfn   ptcn  ptcr 0              sapdet_lines
 xptc   rfn   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   ref   0                   sapdet_detector
 xbias  iref  det   ref   ptcr vdd 0          sapdet_bias
+xsup   vdd   vddq  iref 0                     sapdet_supply
 
 xamp   inp   fb    out   iref vdd 0          sapdet_opamp
 xfb    out   fb    ref   tout tref 0         sapdet_feedback

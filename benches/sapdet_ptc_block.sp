@@ -13,6 +13,7 @@ sapdet_ptc block bench
 .include ../cells/sapdet_ptc.sp
 .include ../cells/sapdet_detector.sp
 .include ../cells/sapdet_bias.sp
+.include ../cells/sapdet_supply.sp
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -37,6 +38,7 @@ xlines rfin  rfn   ptcn  ptcr 0              sapdet_lines
 xptc   rfp   ptcn  ptcr  0                   sapdet_ptc
 xdet   rfn   det   rep   0                   sapdet_detector
 xbias  iref  det   rep   iptc vdd 0          sapdet_bias
+xsup   vdd   vddq  iref 0                     sapdet_supply
 
 * ammeters on the PTC block's rfn port and its bias
 vrfp   rfn   rfp   0

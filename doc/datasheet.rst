@@ -268,7 +268,8 @@ corrects the output, and the gain peaks near 10 MHz. The supply block holds
 the mirror gate to vdd there (without it the gain at 10 MHz read -9 dB at
 tt). Under the disturb bench's buffer bank, which leaves 0.09 to 0.13 V
 peak to peak on vdd with the supply block's decoupling, vout - vref moved
-by at most 0.63 mV and vout alone, against vss, by up to 1.22 mV (ff_hot).
+by at most 0.63 mV and vout alone, against vss, by up to 1.22 mV (ff_hot,
+disturb bench in the same run).
 
 The rf bench reads the output and the responsivity 190 to 200 ns after the
 RF starts, before the readout has settled (12.1% of the output's change
@@ -835,7 +836,7 @@ The integrator must provide the following.
 - Supply: vdd at 1.08 to 1.32 V. The core carries 38 pF of its own
   decoupling. With the chip's logic on the same supply through 0.5 ohm and
   1 nH, vout - vref moved by at most 0.63 mV (disturb bench, sign-off run of
-  1b1c624). The chip's supply ripple times the supply gain of section 5
+  1b1c624, blocks extracted). The chip's supply ripple times the supply gain of section 5
   sets the output's error in each band, which is largest near 10 MHz.
 - The ADC's input on vout and vref must draw no DC current and load each pin
   with at most 2 pF. The tester's probe goes on tout and tref only. At

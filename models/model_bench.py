@@ -126,6 +126,7 @@ vdet   det   0     {op['op_det']}
 vrep   rep   0     {op['op_vref']}
 vptcr  ptcr  0     {op['op_ptcr']}
 xbias  iref det rep ptcr vdd 0 sapdet_bias
+xsup   vdd vddq iref 0       sapdet_supply
 """
 
 
