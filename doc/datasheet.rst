@@ -180,8 +180,8 @@ the specification is given in the following table.
 | readout loop             |                   | alone; 66.8 with the       |         | extracted |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model against            | <= 10%            | 0.64%                      | ss_cold | model,    | model     |
-| transistors, output at   |                   |                            |         | blocks    |           |
+| model against            | <= 10%            | 0.62% (sign-off run of     | ss_cold | model,    | model     |
+| transistors, output at   |                   | 8f8ad92)                   |         | blocks    |           |
 | -25 dBm                  |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |

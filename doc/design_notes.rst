@@ -1195,6 +1195,29 @@ in the working tree's first sign-off run. The bench now sets the same
 1 Tohm node shunt as the offset bench (2257aed), and reads 64.6 deg at
 ff_hot, as before.
 
+2.48 Copies of the core's wiring without the new block
+------------------------------------------------------
+benches/probed.inc, the channel with det and the op-amp's output brought
+out, still fed the mode decoder and the mux from vdd after the core gained
+the supply block, so the gain, loop, step, range and noise benches would
+have simulated the old wiring. tests/test_probed_wiring.py failed on it
+before any sign-off run, and both copies now carry the block. The bias,
+feedback and PTC block benches and the model's bias deck held the bias bank
+without the hold on pbias. They carry the supply block since 8f8ad92. Their
+rows read as before (3.22% and 0.87% for the bias bank, -0.0066% for the
+feedback factor, 6.73% for the PTC rise), except that the new instances
+redrew the feedback string's 30 samples (+0.85% at 3 sigma against
+-1.19%, limit 1.7%), and the model's agreement reads 0.62% at ss_cold
+against 0.64% (scratch runs of those configurations on 8f8ad92).
+
+2.49 Decoupling rows too close for their implants
+--------------------------------------------------
+The first layout of the supply block put the two rows that share a gate bar
+0.8 um apart, which left their pSD 0.2 um apart against the 0.31 um of
+rule pSD.b. The gap is now 0.92 um. The same block's rows sit 0.5 um from
+their ntap strips, which passes the kit's DRC but is closer than the bias
+bank's 0.9 um.
+
 3. Records outside the sign-off run
 ===================================
 

@@ -49,7 +49,9 @@ design failure and its fix, are doc/design_notes.rst.
 ## 2. Results
 
 The following table gives the binding rows of the specification from
-`signoff run signoff/sapdet.toml` on 1b1c624. Each figure is the worst over
+`signoff run signoff/sapdet.toml` on 1b1c624. The later commits repeat
+these figures in `.ci/run`, except the model's row, whose bias deck gained
+the supply block in 8f8ad92. Each figure is the worst over
 the corners tt, ss_cold and ff_hot. The seven drawn analog blocks were
 simulated from their extracted layouts, the input lines and the mode
 decoder from their netlists, and the wiring between the blocks is
@@ -71,7 +73,7 @@ holds every row.
 | channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 1b1c624 |
 | channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 1b1c624 |
 | phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 1b1c624 |
-| model against transistors | <= 10% | 0.64% | ss_cold | met on the schematic | model, 1b1c624 |
+| model against transistors | <= 10% | 0.62% | ss_cold | met on the schematic | model, 8f8ad92 |
 | mode decoder bench failures | 0 | 0 | | met | logic, 1b1c624 |
 | mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 1b1c624 |
 | mode decoder violations | 0 | 0 | | met | flow, 1b1c624 |
