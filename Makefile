@@ -78,10 +78,11 @@ layout-picture: layout
 	flock $(KLAYOUT_LOCK) $(KLAYOUT) -zz -r tools/plot_layout.py -rd out=doc/layout.png
 
 # model runs at 0, 27 and 100 C, transistor points from -45 to -10 dBm at the
-# three corners, then the model's curves, its error budget and the input
-# range in dBm. The budget's spreads and the ranges are those of the sign-off
-# run's darkdrift, gain, drift and range rows, and the gain's spread adds the
-# feedback string's mismatch from its block row (design notes, model records).
+# three corners, then the model's curves, the readings' noise from each model
+# run's output spectrum, its error budget and the input range in dBm. The
+# budget's spreads and the ranges are those of the sign-off run's darkdrift,
+# gain, drift and range rows, and the gain's spread adds the feedback
+# string's mismatch from its block row (design notes, model records).
 MODEL_RECORDS := build/records
 model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/model $(RECORDS) model --corner tt,typical_cold,typical_hot

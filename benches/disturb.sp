@@ -3,13 +3,15 @@ sapdet disturb bench
 * disturb.sp                           output under a toggling buffer bank
 * ==============================================================================
 * The channel and 16 sg13g2_buf_8 share a supply that is fed through 0.5 ohm
-* and 1 nH. The bank toggles at 100 MHz from 100 ns on. The output's shift
-* has settled within a few uV by 800 ns, so it is read as the mean over the
-* last ten clock periods, and the ten before show that it has stopped
-* moving. The row takes the larger of that shift and the highest excursion
-* from the quiet output at any instant after the bank starts.
+* and 1 nH. The bank toggles from 100 ns on, at 100, 200 and 400 MHz in turn,
+* because the harmonics of the faster clocks fall on the supply's resonance.
+* The output's shift has settled within a few uV by 800 ns, so it is read as
+* the mean over the last ten clock periods, and the ten before show that it
+* has stopped moving. Each clock takes the larger of that shift and the
+* highest excursion from the quiet output at any instant after the bank
+* starts, and the row takes the worst clock.
 
-.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35
+.param vdd=1.2 tm0v=0 tm1v=0 tinv=0.35 period=10n
 
 .include ../cells/sapdet.sp
 
@@ -32,7 +34,7 @@ rrf    rfin  0     50
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 
 * buffer bank, each driving 100 fF of wire and gates
-vclk   clks  0     pulse(0 {vdd} 100n 100p 100p 4.9n 10n)
+vclk   clks  0     pulse(0 {vdd} 100n 100p 100p {period/2-100p} {period})
 rclk   clks  clk   1k
 xb1    n1  clk vdd 0 sg13g2_buf_8
 xb2    n2  clk vdd 0 sg13g2_buf_8
@@ -67,29 +69,111 @@ c14    n14 0 100f
 c15    n15 0 100f
 c16    n16 0 100f
 
-.option method=gear reltol=1e-4
-.tran 20p 1.2u
+* KLU reads within 1 uV of the default solver here in seven eighths of the time
+.option method=gear reltol=1e-4 klu
 
-.meas tran quiet     avg par('v(vout)-v(vref)') from=60n  to=100n
-.meas tran before    avg par('v(vout)-v(vref)') from=1.0u to=1.1u
-.meas tran settled   avg par('v(vout)-v(vref)') from=1.1u to=1.2u
-.meas tran high      max par('v(vout)-v(vref)') from=100n to=1.2u
-.meas tran low       min par('v(vout)-v(vref)') from=100n to=1.2u
-.meas tran ripple    pp  par('v(vout)-v(vref)') from=1.1u to=1.2u
-.meas tran supply_pp pp  v(vdd)                 from=100n to=1.2u
-.meas tran quiet_pp  pp  v(xdut.xcore.vddq)     from=1.1u to=1.2u
-.meas tran out_quiet avg v(vout)                from=60n  to=100n
-.meas tran out_high  max v(vout)                from=100n to=1.2u
-.meas tran out_low   min v(vout)                from=100n to=1.2u
-.meas tran tail_quiet avg par('v(vdd)-v(xdut.xcore.xamp.tail)') from=60n to=100n
-.meas tran tail_low  min par('v(vdd)-v(xdut.xcore.xamp.tail)') from=100n to=1.2u
-.meas tran quiet_drop avg par('v(vdd)-v(xdut.xcore.vddq)') from=60n to=100n
+.control
+set num_threads=1
+save v(vout) v(vref) v(vdd) v(xdut.xcore.vddq) v(xdut.xcore.xamp.tail)
 
-.meas tran shift_mv   param='1000*(settled-quiet)'
-.meas tran creep_uv   param='1e6*(settled-before)'
-.meas tran peak_mv    param='1000*max(high-quiet, quiet-low)'
-.meas tran ripple_mv  param='1000*ripple'
-.meas tran vout_peak_mv param='1000*max(out_high-out_quiet, out_quiet-out_low)'
-.meas tran disturb_mv param='max(abs(shift_mv), peak_mv)'
+compose clock_hz values 100e6 200e6 400e6
+
+* readings kept over the clocks
+let shift      = vector(3)
+let creep      = vector(3)
+let peak       = vector(3)
+let ripple     = vector(3)
+let vout_peak  = vector(3)
+let supply     = vector(3)
+let quiet_ring = vector(3)
+let tail       = vector(3)
+let drop       = vector(3)
+
+let index = 0
+while index < 3
+  let now = 1/clock_hz[index]
+  alterparam period = $&now
+  reset
+  tran 20p 1.2u
+
+  * windows of ten clock periods at the end
+  let last  = 1.2e-6 - 10*now
+  let first = 1.2e-6 - 20*now
+  let readout = v(vout) - v(vref)
+  let headroom = v(vdd) - v(xdut.xcore.xamp.tail)
+  let quiet_gap = v(vdd) - v(xdut.xcore.vddq)
+  meas tran quiet      avg readout                from=60n      to=100n
+  meas tran before     avg readout                from=$&first  to=$&last
+  meas tran settled    avg readout                from=$&last   to=1.2u
+  meas tran high       max readout                from=100n     to=1.2u
+  meas tran low        min readout                from=100n     to=1.2u
+  meas tran swing      pp  readout                from=$&last   to=1.2u
+  meas tran supply_pp  pp  v(vdd)                 from=100n     to=1.2u
+  meas tran quiet_pp   pp  v(xdut.xcore.vddq)     from=$&last   to=1.2u
+  meas tran out_quiet  avg v(vout)                from=60n      to=100n
+  meas tran out_high   max v(vout)                from=100n     to=1.2u
+  meas tran out_low    min v(vout)                from=100n     to=1.2u
+  meas tran tail_low   min headroom               from=100n     to=1.2u
+  meas tran quiet_drop avg quiet_gap              from=60n      to=100n
+
+  let shift[index]      = 1000*(settled - quiet)
+  let creep[index]      = 1e6*(settled - before)
+  let peak[index]       = 1000*(high - quiet)
+  if quiet - low > high - quiet
+    let peak[index]     = 1000*(quiet - low)
+  end
+  let ripple[index]     = 1000*swing
+  let vout_peak[index]  = 1000*(out_high - out_quiet)
+  if out_quiet - out_low > out_high - out_quiet
+    let vout_peak[index] = 1000*(out_quiet - out_low)
+  end
+  let supply[index]     = supply_pp
+  let quiet_ring[index] = quiet_pp
+  let tail[index]       = tail_low
+  let drop[index]       = quiet_drop
+  destroy all
+  let index = index + 1
+end
+
+* each clock, then the worst
+let worst = 0
+let lowest = tail[0]
+let index = 0
+foreach mhz 100 200 400
+  let disturb = peak[index]
+  if abs(shift[index]) > disturb
+    let disturb = abs(shift[index])
+  end
+  if disturb > worst
+    let worst = disturb
+  end
+  if tail[index] < lowest
+    let lowest = tail[index]
+  end
+  let value = shift[index]
+  echo shift_mv_$mhz = $&value
+  let value = creep[index]
+  echo creep_uv_$mhz = $&value
+  let value = peak[index]
+  echo peak_mv_$mhz = $&value
+  let value = ripple[index]
+  echo ripple_mv_$mhz = $&value
+  let value = vout_peak[index]
+  echo vout_peak_mv_$mhz = $&value
+  let value = supply[index]
+  echo supply_pp_$mhz = $&value
+  let value = quiet_ring[index]
+  echo quiet_pp_$mhz = $&value
+  let value = tail[index]
+  echo tail_low_$mhz = $&value
+  echo disturb_mv_$mhz = $&disturb
+  let index = index + 1
+end
+* quiet drop, read before the bank starts
+let value = drop[0]
+echo quiet_drop = $&value
+echo tail_low = $&lowest
+echo disturb_mv = $&worst
+.endc
 
 .end

@@ -9,6 +9,11 @@ sapdet gain bench
 .include ../cells/sapdet_lines.sp
 .include probed.inc
 .include pins.inc
+.include tester_procedure.inc
+
+.csparam tin1 = {tin1}
+.csparam tin2 = {tin2}
+.csparam tin3 = {tin3}
 
 rrf    rfin  0     50
 xdut   rfin det vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_probed
@@ -22,7 +27,7 @@ set num_threads=1
 * readings kept in the constant plot, which outlives each analysis
 let detector = vector(2)
 let readout = vector(2)
-let tester = vector(4)
+let tester = vector(3)
 
 * normal gain from a 100 nA step at the detector
 op
@@ -34,40 +39,38 @@ op
 let detector[1] = v(det) - v(xdut.xdet.foot)
 let readout[1] = v(vout) - v(vref)
 
-* gain mode, tin pairs 30 mV apart at both ends of the range. The low pair
-* stays at 0.30 V, where vout = tin keeps the output NMOS out of its knee at
-* ff_hot even on a die with a 3 sigma low offset.
+* gain mode at the tester's three tin levels. The lowest stays at 0.30 V,
+* where vout = tin keeps the output NMOS out of its knee at ff_hot even on a
+* die with a 3 sigma low offset.
 alterparam inject=0
 alterparam tm1v=1
-alterparam tinv=0.30
+alterparam tinv = $&tin1
 reset
 op
 let tester[0] = v(vout)
-alterparam tinv=0.33
+alterparam tinv = $&tin2
 reset
 op
 let tester[1] = v(vout)
-alterparam tinv=0.47
+alterparam tinv = $&tin3
 reset
 op
 let tester[2] = v(vout)
-alterparam tinv=0.50
-reset
-op
-let tester[3] = v(vout)
 
 let normal = (readout[1] - readout[0])/(detector[1] - detector[0])
-let test_low = (tester[1] - tester[0])/(0.1*0.03)
-let test_high = (tester[3] - tester[2])/(0.1*0.03)
+let test_low = (tester[1] - tester[0])/(0.1*(tin2 - tin1))
+let test_high = (tester[2] - tester[1])/(0.1*(tin3 - tin2))
 let error_low = 100*abs(test_low/normal - 1)
 let error_high = 100*abs(test_high/normal - 1)
 let worst = max(error_low, error_high)
+let bend_pct = 100*(test_high - test_low)/test_low
 echo normal_gain = $&normal
 echo test_gain_low = $&test_low
 echo test_gain_high = $&test_high
 echo error_low_pct = $&error_low
 echo error_high_pct = $&error_high
 echo error_pct = $&worst
+echo bend_pct = $&bend_pct
 .endc
 
 .end

@@ -60,6 +60,14 @@ echo quiet_rejection_db = $&rejection
 ac lin 1 10meg 10meg
 let lag = 20*log10(mag(1 - v(iref)))
 echo gate_lag_db = $&lag
+
+* supply node behind the disturb bench's 0.5 ohm and 1 nH, from the block's
+* own admittance on the ideal supply
+ac dec 100 100meg 10g
+let feed = 0.5 + j(2*pi*real(frequency)*1e-9)
+let node = mag(1/(i(vsense) + 1/feed))
+meas ac feed_peak max node
+echo feed_peak_ohm = $&feed_peak
 .endc
 
 .end

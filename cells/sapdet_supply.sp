@@ -5,14 +5,31 @@
 .subckt sapdet_supply vdd vddq pbias vss
 
 * ------------------------------------------------------------------------------
-* core decoupling, 37 to 40 pF
+* core decoupling, 37 to 40 pF in three bars
 * ------------------------------------------------------------------------------
 * PMOS in inversion, gate on vss and well on vdd like every other PMOS of
 * the core. Accumulation with the well on vss leaked less but lost a fifth
 * of its value at 1.08 V and reached its charge only through the well.
-* Twelve rows of 13 fingers of 10u/2u keep the channel's series resistance
-* low. The leakage is about 1.4 uA at ff, 100 C.
-xdec   vdd    vss    vdd  vdd  sg13_lv_pmos w=1560u l=2u ng=156
+* Each bar holds 52 fingers of 10u/2u in two rows on each side of its gate
+* strap. The leakage is about 1.4 uA at ff, 100 C.
+*
+* Undamped, the three bars rang with the chip's 1 nH feed near 0.8 GHz at a
+* Q of about 10, on the second harmonic of a 400 MHz logic clock. The kit's
+* MOS model has no channel resistance to damp the ring, so two bars reach
+* vss through rppd.
+
+* direct bar, 13 pF that hold the supply at the logic's edges above 1 GHz
+xdec   vdd    vss    vdd  vdd  sg13_lv_pmos w=520u l=2u ng=52
+
+* damped bars, 26 pF behind 8.3 ohm in all, which puts the supply's peak
+* impedance at its lowest with the direct bar beside them
+xdamp1 vdd    damp1  vdd  vdd  sg13_lv_pmos w=520u l=2u ng=52
+xdamp2 vdd    damp2  vdd  vdd  sg13_lv_pmos w=520u l=2u ng=52
+
+* 16.7 ohm each at tt, 10.8 ohm of body and 5.8 ohm of heads. A short, wide
+* body keeps the heads' share and the spread over corners small.
+xrd1   damp1  vss    vss       rppd         w=12u l=0.5u
+xrd2   damp2  vss    vss       rppd         w=12u l=0.5u
 
 * ------------------------------------------------------------------------------
 * mirror gate held to vdd, 11 pF

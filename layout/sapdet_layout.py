@@ -959,15 +959,17 @@ def bias():
 
 
 def supply():
-    decap  = {"w": "130u",  "l": "2u",    "ng": "13"}
-    series = {"w": "0.5u",  "l": "33u",   "b": "0"}
-    quiet  = {"w": "36.5u", "l": "36.5u"}
+    decap   = {"w": "130u",  "l": "2u",    "ng": "13"}
+    damping = {"w": "12u",   "l": "0.5u",  "b": "0"}
+    series  = {"w": "0.5u",  "l": "33u",   "b": "0"}
+    quiet   = {"w": "36.5u", "l": "36.5u"}
 
     spine      = 3.0        # vss on Metal1 and Metal2 along the left edge
     vdd_x      = (3.5, 6.5) # vdd on Metal1 beside it
-    well_x     = 7.0
+    damping_x  = 7.73       # rppd column between the vdd spine and the well
+    well_x     = 9.0
     well_y     = 3.0
-    active_x   = 7.5
+    active_x   = 9.5
     finger     = 10.0
     row_w      = 31.24      # active of a 13 finger row at l=2u
     column_gap = 1.0
@@ -991,10 +993,20 @@ def supply():
         for stripe in stripes:
             rect("Metal1", stripe.left, y1, stripe.right, y2)
 
+    def damper(strap_y):
+        """rppd across the column, its far head to the vss spine on Metal2."""
+        resistor = place("rppd", damping, damping_x, strap_y - 6.0, quarter_turns=1)
+        far, near = sorted(shapes_of(resistor, "Metal1"), key=lambda box: box.left)
+        for head in (far, near):
+            via_stack(head.left, head.bottom, head.right, head.top, "Metal1", "Metal2")
+        rect("Metal2", 0.0, far.bottom, far.right, far.top)
+        return near.left
+
     # Vertical order. Two columns of eight rows, the rows in pairs that share
     # a gate bar, with an ntap strip below, between and above the pairs. The
-    # top pair holds the mirror gate, so its bar goes to pbias.
-    gate_nets = ["vss", "vss", "vss", "pbias"]
+    # bottom bar goes straight to vss, the next two through their rppd, and
+    # the top pair holds the mirror gate, so its bar goes to pbias.
+    gate_nets = ["vss", "damped", "damped", "pbias"]
     y = well_y + 0.5
     taps = [y]
     rows = []
@@ -1031,6 +1043,8 @@ def supply():
         via_stack(x1, active.top + bar[0], x2, active.top + bar[1], "Metal1", "Metal2")
         if net == "vss":
             track("Metal2", 0.0, right, strap_y, gate_strap)
+        elif net == "damped":
+            track("Metal2", damper(strap_y), right, strap_y, gate_strap)
         else:
             track("Metal2", x1, right, strap_y, gate_strap)
             hold_y = strap_y

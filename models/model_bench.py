@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from reading_noise import load_spectrum
 from readings import (agreement_pct, diode_from_curve, input_range, interpolate_output, phasor,
                       read_figures, read_wrdata, rectification_ratio)
 from sapdet_model import Channel, Network, Readout, dbm_to_watt
@@ -31,6 +32,8 @@ SWEEP_HIGH     = 0.4
 SWEEP_STEP     = 0.005
 RECTIFY_SOURCE = 0.01
 NOISE_BAND     = (100.0, 10e3)
+SPECTRUM_BAND  = (1e-10, 100e6)
+SPECTRUM_FILE  = "output_noise.txt"
 PROBES         = {"ptc": "xdut.ptcn", "det": "xdut.xcore.det", "detrf": "xdut.xcore.xdet.detrf",
                   "foot": "xdut.xcore.xdet.foot"}
 
@@ -72,8 +75,9 @@ def echo_phasor(name, expression):
 
 def network_deck():
     """The channel dark in normal mode: operating point, 41 GHz network,
-    output noise, supply gain, the readout's DC map of detector shift to
-    output, and the sweep that gives the readout's input range."""
+    output noise and its spectrum, supply gain, the readout's DC map of
+    detector shift to output, and the sweep that gives the readout's input
+    range."""
     device = {"ptc": f"v({PROBES['ptc']})",
               "det": f"v({PROBES['detrf']})-v({PROBES['foot']})"}
     body = pins("normal") + f"""
@@ -101,6 +105,11 @@ op
     body += f"noise v(vout,vref) idet dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
     body += echo("noise_total", "onoise_total") + "setplot previous\n"
     body += "let points = length(onoise_spectrum)\n" + echo("noise_density", "onoise_spectrum[points-1]")
+    # The readings' spectrum reaches down past a decade below the slowest
+    # flicker that a stored dark reading sees (1/ten years). .noise is an
+    # AC solution, so frequencies that low cost nothing.
+    body += f"noise v(vout,vref) idet dec 10 {SPECTRUM_BAND[0]:g} {SPECTRUM_BAND[1]:g}\n"
+    body += f"setplot previous\nwrdata {SPECTRUM_FILE} onoise_spectrum\n"
     body += "alter @idet[acmag]=0\nalter @vsup[acmag]=1\nac lin 1 100k 100k\n"
     body += echo("supply_gain", "mag(v(vout)-v(vref))")
     body += "alter @vsup[acmag]=0\n"
@@ -242,7 +251,11 @@ def transient_deck(power_dbm, reltol=None):
     body = pins("offset") + f"""
 .param frf=41g prf={power} ton=2n tramp=2n
 .include {ROOT / 'benches' / 'rf_drive.inc'}
-xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
+* The core's decoupling sits behind 1 mohm of grid. Straight across the
+* ideal source, the trapezoidal rule at reltol 1e-6 could not settle the
+* source's current at the first time step.
+rgrid  vdd   vcore 1m
+xdut   rfin vout vref tout tref tin iref tm0 tm1 vcore 0   sapdet
 .option klu
 
 .control
@@ -354,6 +367,7 @@ def load_figures(folder):
         figures[name] = read_figures((folder / f"{name}.log").read_text(), names)
     for name in CURVES:
         figures[name] = read_wrdata(folder / f"{name}.txt")
+    figures["output_noise"] = load_spectrum(folder / SPECTRUM_FILE)
     for power in POWERS_DBM:
         figures[f"tran{power:g}"] = read_figures(
             (folder / f"{transient_name(power)}.log").read_text(), READINGS["dark"])
@@ -373,6 +387,7 @@ def simulate_all(folder):
                                       READINGS["devices"])
         for name in CURVES:
             figures[name] = read_wrdata(folder / f"{name}.txt")
+        figures["output_noise"] = load_spectrum(folder / SPECTRUM_FILE)
         figures["readout"] = simulate(folder, "readout", readout_deck(figures["network"]),
                                       READINGS["readout"])
         figures["rectification"] = simulate(folder, "rectification",

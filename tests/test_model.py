@@ -358,16 +358,22 @@ def test_detector_fall_takes_off_the_dark_drift():
         detector_fall({"tran-25": {"tran_shift": 3.3e-3}}, -25.0)
 
 
+def flat_noise(stored=0.0, slot=0.0):
+    """Reading noise that holds its value over 0 to 100 C."""
+    from records import ReadingNoise
+    return ReadingNoise(temps_c=(0.0, 100.0), stored_v=(stored, stored), slot_v=(slot, slot))
+
+
 def test_budget_without_spread_is_the_drift_and_grows_with_it():
     from records import budget
     model = channel()
     quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
     for temp, drift, mean, sigma, bound, slot_mean, slot_sigma, _ in budget(
-            model, quiet, np.random.default_rng(1)):
+            model, quiet, flat_noise(), np.random.default_rng(1)):
         assert mean == pytest.approx(drift, abs=1e-9) and sigma == pytest.approx(0.0, abs=1e-9)
         assert slot_mean < drift and slot_sigma == pytest.approx(0.0, abs=1e-9)
     noisy = dict(quiet, residue_v=1e-4)
-    rows = {row[0]: row for row in budget(model, noisy, np.random.default_rng(1))}
+    rows = {row[0]: row for row in budget(model, noisy, flat_noise(), np.random.default_rng(1))}
     assert rows[100.0][3] > rows[75.0][3] > rows[50.0][3]
     assert rows[0.0][3] > rows[25.0][3]
     assert rows[100.0][6] == pytest.approx(0.0, abs=1e-9)
@@ -377,16 +383,16 @@ def test_budget_spreads_process_and_reference_by_their_own_share():
     from records import budget
     model = channel()
     quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
-    process = {row[0]: row for row in budget(model, dict(quiet, process=0.04),
+    process = {row[0]: row for row in budget(model, dict(quiet, process=0.04), flat_noise(),
                                              np.random.default_rng(3))}
     assert process[25.0][3] == pytest.approx(4.0, rel=0.05)
     reference = {row[0]: row for row in budget(model, dict(quiet, reference=0.03,
                                                            reference_slope=-0.5),
-                                               np.random.default_rng(3))}
+                                               flat_noise(), np.random.default_rng(3))}
     assert reference[25.0][3] == pytest.approx(1.5, rel=0.05)
     doubled = {row[0]: row for row in budget(model, dict(quiet, reference=0.03,
                                                          reference_slope=-1.0),
-                                             np.random.default_rng(3))}
+                                             flat_noise(), np.random.default_rng(3))}
     assert doubled[25.0][3] == pytest.approx(3.0, rel=0.05)
 
 
@@ -399,15 +405,31 @@ def test_nep_is_the_output_noise_over_gain_and_responsivity():
     assert replace(model, noise_density=2e-6).nep(power) == pytest.approx(2 * expected, rel=1e-9)
 
 
-def test_budget_noise_spreads_the_estimate_by_its_share_of_the_signal():
-    from dataclasses import replace
+@pytest.mark.parametrize("stored, slot", [(1e-3, 0.4e-3), (0.4e-3, 1e-3)])
+def test_budget_noise_spreads_the_estimate_by_its_share_of_the_signal(stored, slot):
     from records import budget
     power = float(dbm_to_watt(-25.0))
-    model = replace(channel(), noise_total=1e-3)
+    model = channel()
     quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
-    rows = {row[0]: row for row in budget(model, quiet, np.random.default_rng(2))}
-    share = 1e-3 / (model.readout.gain() * model.responsivity(power) * power)
-    assert rows[25.0][3] == pytest.approx(100 * share, rel=0.05)
+    rows = {row[0]: row for row in budget(model, quiet, flat_noise(stored, slot),
+                                          np.random.default_rng(2))}
+    signal = model.readout.gain() * model.responsivity(power) * power
+    assert rows[25.0][3] == pytest.approx(100 * stored / signal, rel=0.05)
+    assert rows[25.0][6] == pytest.approx(100 * slot / signal, rel=0.05)
+
+
+def test_budget_noise_follows_the_temperature_of_each_row():
+    from records import ReadingNoise, budget
+    power = float(dbm_to_watt(-25.0))
+    model = channel()
+    quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    noise = ReadingNoise(temps_c=(0.0, 100.0), stored_v=(0.2e-3, 1.0e-3), slot_v=(1.0e-3, 0.2e-3))
+    rows = {row[0]: row for row in budget(model, quiet, noise, np.random.default_rng(4))}
+    calibrated = model.readout.gain() * model.responsivity(power, 27.0) * power
+    for temp, stored, slot in ((0.0, 0.2e-3, 1.0e-3), (50.0, 0.6e-3, 0.6e-3),
+                               (100.0, 1.0e-3, 0.2e-3)):
+        assert rows[temp][3] == pytest.approx(100 * stored / calibrated, rel=0.05)
+        assert rows[temp][6] == pytest.approx(100 * slot / calibrated, rel=0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -504,13 +526,27 @@ def test_slot_reading_drops_the_residue():
     model = channel()
     power = float(dbm_to_watt(-30.0))
     sigmas = {"residue_mean_v": -3e-4, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
-    draws = die_draws(replace(model, noise_total=0.0), sigmas, np.random.default_rng(1))
-    stored = die_errors(model, draws, power, 100.0)
-    slot = die_errors(model, draws, power, 100.0, slot=True)
+    draws = die_draws(sigmas, np.random.default_rng(1))
+    stored = die_errors(model, draws, flat_noise(), power, 100.0)
+    slot = die_errors(model, draws, flat_noise(), power, 100.0, slot=True)
     drift = model.estimate_error(power, 100.0, calibration=(float(dbm_to_watt(-25.0)), 27.0))
     shift = model.detector_shift(power, 100.0)
     assert np.all(stored > drift) and np.all(stored - drift > 0.5 * 3e-4 / shift)
     assert slot == pytest.approx(np.full(slot.size, (1 + drift) * (1 - 1e-5 / shift) - 1), rel=1e-6)
-    cold = die_errors(model, draws, power, 0.0)
+    cold = die_errors(model, draws, flat_noise(), power, 0.0)
     assert np.all(cold < model.estimate_error(power, 0.0, calibration=(float(dbm_to_watt(-25.0)),
                                                                          27.0)))
+
+
+def test_usable_range_without_a_span_says_none(monkeypatch):
+    import records
+    monkeypatch.setattr(records, "RANGE_TEMPS_C", (27.0,))
+    monkeypatch.setattr(records, "RANGE_DBM", np.arange(-36.0, -19.9, 1.0))
+    model = channel()
+    quiet = {"residue_mean_v": 0.0, "residue_v": 0.0, "gain": 0.0, "ripple_v": 0.0}
+    signal = model.readout.gain() * model.responsivity(float(dbm_to_watt(-25.0))) * 3.1623e-6
+    stored, slot = records.usable_range(model, quiet, flat_noise(stored=0.2 * signal,
+                                                                 slot=0.02 * signal),
+                                        np.random.default_rng(5))
+    assert stored[0] == "stored" and stored[2:4] == ("none", "none") and stored[6] > 1.0
+    assert slot[0] == "slot" and slot[2] < -25.0 < slot[3] and slot[6] < 1.0
