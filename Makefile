@@ -89,7 +89,7 @@ model-records: all
 	signoff sim -j 3 --out $(MODEL_RECORDS)/points $(RECORDS) power_points --corner tt,ss_cold,ff_hot
 	$(PYTHON) models/records.py --model $(MODEL_RECORDS)/model/spec/model \
 	  --points $(MODEL_RECORDS)/points/spec/power_points --out $(MODEL_RECORDS) \
-	  --residue-mean-uv -51.5 --residue-uv 98.3 --gain-pct 0.52 \
+	  --residue-mean-uv -48.3 --residue-uv 112.7 --gain-pct 0.52 \
 	  --process-pct 1.02 --reference-pct 1 --reference-slope -0.84 \
-	  --ripple-mv 10 --range-mv tt=42.33/32.32 --range-mv ss_cold=50.96/40.99 \
-	  --range-mv ff_hot=28.33/17.90
+	  --ripple-mv 10 --range-mv tt=42.19/31.36 --range-mv ss_cold=50.81/40.12 \
+	  --range-mv ff_hot=28.15/16.90

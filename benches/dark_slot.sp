@@ -33,6 +33,7 @@ sapdet dark slot bench
 
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
+.csparam toff  = {toff}
 .csparam tend  = {tend}
 .csparam band  = {band}
 .csparam tavg  = {tavg}
@@ -66,6 +67,7 @@ set num_threads=1
 let detector = vector(2)
 let readout = vector(2)
 let heldfrom = tend - tavg
+let holdfrom = toff - tavg
 let tailfrom = tstop - ttail
 let earlyfrom = tstop - 2*ttail
 
@@ -128,7 +130,7 @@ foreach level 1 2
   alterparam prf = $&watts
   reset
   save vout vref xdut.xcore.det xdut.xcore.inp xdut.xcore.fb xdut.xcore.xamp.x
-+       xdut.xcore.xamp.tail
++       xdut.xcore.xamp.tail xdut.xcore.xdet.foot
   tran 1n $&tstop 0 $&tmax
 
   * deviation from the dark run at the same time
@@ -150,6 +152,11 @@ foreach level 1 2
   let input_dark = input[0]
   meas tran input_low min input from=0 to=$&tstop
 
+  * detector's shift against its foot, over the hold's last 1 ns
+  let shift = v(xdut.xcore.det) - v(xdut.xcore.xdet.foot)
+  let shift = shift - shift[0]
+  meas tran shift_held avg shift from=$&holdfrom to=$&toff
+
   * last exit from the band after the burst, interpolated
   let outside = (abs(deviation) gt limit)*after
   let k = vecmax(outside*sample)
@@ -158,12 +165,14 @@ foreach level 1 2
   let held_mv = 1000*held
   let peak_mv = 1000*deviation[top]
   let input_drop_mv = 1000*(input_low - input_dark)
+  let shift_mv = 1000*shift_held
   let tail_uv = 1e6*tail
   let creep_uv = 1e6*(tail - early)
   let points = length(time)
   echo burst_dev_mv_$tag = $&held_mv
   echo peak_dev_mv_$tag = $&peak_mv
   echo input_drop_mv_$tag = $&input_drop_mv
+  echo shift_mv_$tag = $&shift_mv
   if k ge last
     echo settled_$tag = 0
   else
@@ -186,10 +195,10 @@ foreach level 1 2
   let fb = v(xdut.xcore.fb)
   let x = v(xdut.xcore.xamp.x)
   let common = v(xdut.xcore.xamp.tail)
-  linearize deviation output input fb x common
+  linearize deviation output input fb x common shift
   set wr_singlescale
   set wr_vecnames
-  wrdata dark_slot_{$tag}.dat deviation output input fb x common
+  wrdata dark_slot_{$tag}.dat deviation output input fb x common shift
 end
 .endc
 

@@ -20,6 +20,12 @@ xdut   rfin det vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet_probed
 iinj   det   xdut.xdet.foot dc 0 ac 1n
 
 .option method=gear reltol=1e-4
+* With the supply block's damped bars, the operating point at tt was lost
+* in the mux's and the string's resistor nodes, as in the offset bench, and
+* a 1 Tohm shunt on every node finds it. The shunt is a conductance in the
+* matrix and adds no noise; the readout gain and output density read as
+* before (9.888, 1.620 uV/rtHz).
+.option rshunt=1e12
 
 .control
 set num_threads=1

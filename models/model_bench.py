@@ -113,11 +113,15 @@ op
     body += "alter @idet[acmag]=0\nalter @vsup[acmag]=1\nac lin 1 100k 100k\n"
     body += echo("supply_gain", "mag(v(vout)-v(vref))")
     body += "alter @vsup[acmag]=0\n"
-    for index, current in enumerate(INJECT):
-        body += f"alterparam inject={current}\nreset\nop\n"
-        body += echo(f"map_shift{index}", f"v({PROBES['det']})-v({PROBES['foot']})")
-        body += echo(f"map_output{index}", "v(vout)-v(vref)")
-    body += f"alterparam inject=0\nreset\ndc iread 0 {RANGE_SWEEP[0]:g} {RANGE_SWEEP[1]:g}\n"
+    # The map's points come from one sweep, each point starting from the
+    # last. Solved from nothing at 0.3 uA, ss_cold found no operating point
+    # on the netlist with the supply block's damped bars.
+    step = INJECT[1] - INJECT[0]
+    body += f"dc iread {INJECT[0]:g} {INJECT[-1]:g} {step:g}\n"
+    for index in range(len(INJECT)):
+        body += echo(f"map_shift{index}", f"v({PROBES['det']})[{index}]-v({PROBES['foot']})[{index}]")
+        body += echo(f"map_output{index}", f"v(vout)[{index}]-v(vref)[{index}]")
+    body += f"dc iread 0 {RANGE_SWEEP[0]:g} {RANGE_SWEEP[1]:g}\n"
     body += f"let range_detector = v({PROBES['det']})-v({PROBES['foot']})\n"
     body += "let range_readout = v(vout)-v(vref)\n"
     body += "wrdata range_detector.txt range_detector\nwrdata range_readout.txt range_readout\n"
