@@ -215,9 +215,16 @@ foreach source 1 2
         let size = abs(deviation)*after
         let top = vecmax((size ge vecmax(size))*sample)
 
-        * detector's shift over the hold's last 1 ns, as in the dark_slot bench, its rise and fall
+        * detector's shift at the hold's end, its rise and fall. The 41 GHz
+        * runs average it over the last 1 ns, as the dark_slot bench does. A
+        * stand-in run's 10 ns steps leave too few points in that window, so
+        * it is read at the hold's end.
         let shift = v(xdut.xcore.det) - v(xdut.xcore.xdet.foot) - $shift_dark
-        meas tran shift_held avg shift from=$&holdfrom to=$&toff
+        if $source eq 1
+          meas tran shift_held avg shift from=$&holdfrom to=$&toff
+        else
+          meas tran shift_held find shift at=$&toff
+        end
         let rising = 0.9*shift_held
         let falling = 0.1*shift_held
         meas tran risen when shift=$&rising td=$&ton cross=1

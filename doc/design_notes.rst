@@ -773,7 +773,9 @@ and slow_cold (f4b5754). The stored reading was -0.9152 mV at tt and
 79 and 7.8 uV apart at tt and 850, 86 and 8.5 uV apart at slow_cold, and
 the gain on tout read 0.99%, 0.10% and 0.01% low at both corners. With
 10 Mohm the stored reading settles within 0.1 mV 43 us after the relays
-open (45 us at slow_cold), inside its 300 us wait.
+open (45 us at slow_cold), inside its 300 us wait. The two ADC readings'
+comparison did not survive the readings' noise, and the meter check
+through tip resistors of 2.50 replaced it.
 
 2.40 Range over temperature and the dark receive slot
 -----------------------------------------------------
@@ -832,8 +834,8 @@ ss_cold). In range, the string's slow tenth leaves a 0.5% overshoot that
 decays with the same time constant and sets the 1 us recovery. A clamp
 holding inp within about 0.1 V below vref, or a shorter string time
 constant (which R1's share of the test gain limits, 2.16), would shorten
-it. Neither was evaluated. Bursts longer than 300 ns and a long burst at
-ff_hot were not run.
+it. Neither was evaluated. Bursts longer than 300 ns are run through a
+stand-in in 2.53. A long burst at ff_hot was not run.
 
 2.41 Block rows that judged their neighbours
 --------------------------------------------
@@ -1157,7 +1159,8 @@ following table.
 +---------+---------+---------+---------+---------+
 
 The three parts are one leaf block, sapdet_supply (cells/sapdet_supply.sp),
-drawn at 71.5 x 96.7 um (6911 um2) with the 2 pF MIM over the decoupling
+drawn at 71.5 x 96.7 um (6911 um2; 73.5 x 96.7 um and 7104 um2 with the
+damping of 2.52) with the 2 pF MIM over the decoupling
 rows and signed off in its own configuration (DRC 0, LVS match). Its rows
 judge what it sets: at least 30 pF of decoupling at 100 MHz (37.9 pF at
 ss_cold), vddq at least 30 dB below vdd at 100 MHz with the decoder and
@@ -1184,7 +1187,7 @@ to 1.22 mV against vss.
 For the assembled core the block must sit beside the op-amp and the bias
 bank, with its vdd and vss spines on the core's supply rails and its pbias
 strap, on the right edge, joined to the bias bank's pbias lane. Its
-6911 um2 add about a fifth to the drawn blocks' 37000 um2.
+7104 um2 add about a fifth to the drawn blocks' 37000 um2.
 
 2.47 Loop bench lost its operating point in offset mode
 -------------------------------------------------------
@@ -1217,6 +1220,328 @@ The first layout of the supply block put the two rows that share a gate bar
 rule pSD.b. The gap is now 0.92 um. The same block's rows sit 0.5 um from
 their ntap strips, which passes the kit's DRC but is closer than the bias
 bank's 0.9 um.
+
+2.50 Tester windows against the readings' noise
+-----------------------------------------------
+The tester bench was a noiseless transient, and the procedure named no
+averaging time. In normal mode the output's noise at tt is 136 uV/rtHz at
+1 Hz, 14.4 at 100 Hz and 1.6 at 10 kHz, almost all flicker (2.51), so two
+ADC readings of vout - vref 300 us apart differed by 240 to 390 uV rms,
+and the old step 5, which asked them to agree within 100 uV, failed a good
+die most of the time. In gain mode the noise on tout made the two gains of
+30 mV steps agree within 0.5% for only 70 to 98% of good dies, and each
+gain carried 0.15 to 0.36% rms that the 2% window did not budget.
+
+The procedure's levels, waits, averaging and windows now sit in one file,
+benches/tester_procedure.inc, which the tester bench runs and the tester
+noise bench judges. Every meter and ADC reading is a 1 ms average. The
+tester noise bench (benches/tester_noise.sp, a row of the sign-off
+configuration) runs .noise from 1 mHz to 100 MHz in offset mode (tout -
+tref), gain mode (tout and tref) and normal mode (the access pins and the
+ADC's vout - vref), each pin loaded with the card's 200 pF and a meter at
+its 100 Mohm bound. models/tester_noise.py takes each spectrum through the
+reading's boxcar and the spacing of the readings that the procedure
+compares (models/reading_noise.py, which integrates a one-sided density
+against the readings' weighted transfer), with the flicker of a single
+reading counted from 0.1 Hz, against the die's value over the sort. Each
+window is then set from a good die's deterministic edge plus that noise,
+at a false-fail rate of at most 0.1% a step (row tester_false_fail; the
+figures below are the bench's in the sign-off run of 4c2469d, blocks
+extracted):
+
+- Offset: the offset row's 3 sigma end, 1.71 mV input-referred, is 17.1 mV
+  at the output against the 45 mV window. The reading's noise is about
+  80 uV rms, and the rate is nil.
+- Gain: three tin levels 0.30, 0.40 and 0.50 V, 100 mV apart in place of
+  two pairs 30 mV apart, so that each gain divides the same noise by a
+  step three times larger. Each gain must lie within 2% of 9.94. The edge
+  of a good die is 0.1% of process at sort (gain bench at tt, sort_fast and
+  sort_slow, 9.9334 to 9.9418), 0.1% for the meter at its bound, and the
+  feedback string's and the divider's 3 sigma limits (1.5% and 0.5%) in
+  quadrature, 1.78% in all, and the gain's noise is 0.053 to 0.057% rms.
+- Agreement: the high step's gain over the low step's must agree within
+  0.4%. A good die bends by at most 0.045% (gain bench, bend_pct), and the
+  bend's noise is 0.087 to 0.093% rms.
+- Dark window: unchanged at +-100 mV. The reading's 0.4 mV of noise adds
+  0.0003% to the 0.42% of dies that the window rejects on mismatch.
+
+The old step 5 compared two ADC readings to catch a meter below its
+bound. Noise made it useless, so a meter check takes its place. A 1 Mohm
+tip resistor sits at each access needle on the card, bypassed by a relay
+in every other phase. At the top tin level in gain mode the meter reads
+tout and tref through the tip resistors and then bypassed, and the
+reading behind the tips over the bypassed one, (R + Ra)/(R + Ra + Rtip)
+with Ra the 100 kohm access resistor, must be at least 0.98965 on both
+pins. A good die with a meter at its bound reads at least 0.99010 (access
+resistor 20% low, tip 0.1% high), and a meter 10% below the bound at most
+0.98904 (access 20% high, tip 0.1% low). The ratio's noise, taken over
+the 4 ms between the two readings, is 131 to 140 ppm, so a meter at the
+bound fails at most 0.073% of the time (ff_hot), and a meter at 90 Mohm
+is caught in more than 99.99% of readings. The tip resistors charge the
+card's 200 pF through 1.1 Mohm (220 us), so the reading behind them waits
+3 ms.
+
+With the gain window's terms fixed, the feedback string's 3 sigma limit
+was derived again: 2% less 0.1% of process, 0.1% of meter and 3.09 times
+0.057% of noise leaves 1.62%, and the divider's 0.5% in quadrature leaves
+1.54%, held to 1.5% (it was 1.7%, all that process left of the window).
+The string reads +0.85% (30 samples).
+
+``make tester`` walks the new sequence (3.4, run on 188c4ed, whose netlist
+and tester decks 4c2469d keeps). The 10 Mohm meter reads a
+tip ratio of 0.9099 and the 90 Mohm one 0.9890, both caught, and the
+100 Mohm and 1 Gohm meters 0.9901 and 0.9990, both passed, at tt and
+slow_cold. The sequence takes 13.2 ms of waits and averages a die.
+
+2.51 Noise of the stored and the slot readings
+----------------------------------------------
+models/records.py drew noise on the mission reading alone, as if the dark
+reading stored at wafer sort were exact. It is one reading with the same
+noise, frozen into every later estimate, and the flicker between it and a
+reading a year later does not average down. The model bench's network deck
+now writes the channel's output noise spectrum in normal mode from
+1e-10 Hz to 100 MHz (output_noise.txt, one .noise run, which costs nothing
+at low frequency), and models/records.py draws each reading with its own
+noise through its averaging (models/reading_noise.py):
+
+- the mission reading, a 50 us average;
+- the stored reading, a 1 ms average at 27 C (the tester's averaging, 2.50),
+  with the mission reading taken a year later. The kit's flicker is taken
+  as 1/f down to the reciprocal of that interval, far below any frequency
+  it was fitted at, and the difference of the two readings is drawn as one
+  noise;
+- the slot readings, 16 dark readings one frame apart (2.5 ms, the slowest
+  5G TDD pattern, which leaves the most flicker), each as long as a mission
+  reading, averaged and subtracted from the mission reading at the end of
+  the last frame: one combination of 17 readings, whose variance is taken
+  exactly.
+
+At tt the stored difference is 1.07 mV rms at the output (108 uV at the
+input) for a year apart, 0.94 mV for a day and 1.11 mV for ten years, and
+the slot combination 0.42 mV (42 uV at the input), against 0.32 mV for the
+old 100 Hz to 10 kHz draw (``make model-records`` on 4c2469d). With both readings drawn, the stored case loses its
+usable range at 100 C (a 3 sigma die lies 1.04 dB off at -25 dBm) and its
+low end at 27 C rises from -35.1 to -30.0 dBm. The slot case's low ends
+are -34.9, -33.7 and -28.2 dBm at 0, 27 and 100 C. The datasheet's
+section 7 gives the rest.
+
+The output's noise at tt (normal mode, dark, scratch .noise run of the
+model's network deck on the same netlist) comes from the devices in the
+following table, as shares of the output's noise power.
+
++-----------------------------------------------+---------+---------+---------+
+| Source                                        | 10 Hz   | 1 kHz   | 10 kHz  |
++===============================================+=========+=========+=========+
+| output density (uV/rtHz)                      | 45.5    | 4.61    | 1.62    |
++-----------------------------------------------+---------+---------+---------+
+| bias bank's PMOS feeding the detector (X17)   | 36.6%   | 35.8%   | 30.4%   |
++-----------------------------------------------+---------+---------+---------+
+| detector's two signal fingers (X17, X34)      | 49.5%   | 48.3%   | 39.5%   |
++-----------------------------------------------+---------+---------+---------+
+| replica's units and the rest of the detector  | 6.2%    | 6.1%    | 5.3%    |
++-----------------------------------------------+---------+---------+---------+
+| bias bank's PMOS feeding the replica (X6)     | 4.6%    | 4.5%    | 3.8%    |
++-----------------------------------------------+---------+---------+---------+
+| readout: op-amp, feedback string and mux      | 3.1%    | 5.3%    | 21.1%   |
++-----------------------------------------------+---------+---------+---------+
+| flicker, all devices                          | 100%    | 97.4%   | 79.0%   |
++-----------------------------------------------+---------+---------+---------+
+
+The flicker of the detector's signal fingers and of the bias PMOS
+that feeds them sets the output's noise. The 1/f corner, where flicker
+falls to half of the output's noise power, lies near 38 kHz (49% at 40 kHz,
+32% at 80 kHz). The readout's own devices (the input pair X1 and X4 at
+1.0% each, the feedback string's thermal noise from 1 kHz up) set far less
+than half over 1 Hz to 10 kHz, so no attempt was made on them. Lowering
+the detector side's flicker means larger detector and bias devices, which
+the 41 GHz node's capacitance and the responsivity rows bound, and is not
+part of this change.
+
+2.52 Supply ring under faster clocks
+------------------------------------
+The disturb bench clocked its buffer bank at 100 MHz only. With the clock
+period as a parameter, the blocks extracted and ff_hot, the row read
+1.40 mV at 200 MHz and 4.02 mV at 400 MHz against 0.63 mV at 100 MHz
+(3.13 mV at 400 MHz at ss_cold), because the 38 pF of decoupling rang
+with the bench's 1 nH near 0.8 GHz at a Q of about 10 (DR-36), on the
+second harmonic of a 400 MHz clock. The kit's MOS model has no channel
+resistance to damp it.
+
+By hand, with L = 1 nH and C = 38 pF, the ring sits at 0.82 GHz with a
+characteristic impedance sqrt(L/C) of 5.1 ohm, and the supply's peak
+impedance at the pins was about 50 ohm. Putting two of the three bars
+(26 pF) behind a series resistance near sqrt(L/C) damps it while the
+third (13 pF) still holds the supply at the logic's edges above 1 GHz.
+The supply block now returns xdamp1 and xdamp2 to vss each through an
+rppd resistor of w = 12 um and l = 0.5 um (16.7 ohm at tt, 8.3 ohm for
+the pair; a short, wide body keeps the heads' share and the spread over
+corners small). The block bench prints the peak of the supply's feed
+impedance (feed_peak_ohm), and a row of the block's configuration holds it
+to at most 15 ohm. The block is drawn at 73.5 x 96.7 um (7104 um2, from
+6911) and signs off with DRC 0 and an LVS match: decoupling 37.4 pF
+(ss_cold), vddq 38.8 dB below vdd (ff_hot), mirror gate's lag -21.5 dB
+(ff_hot), and the feed's peak 11.3 ohm (ss_cold), all extracted.
+
+Scratch runs of the disturb bench at ff_hot and 400 MHz on the damping's
+first cuts read 1.19 mV with the feed's peak at 21.4 ohm and 0.60 mV at
+11 ohm, so the row's 1 mV falls near 19 ohm, and the block's row keeps
+15 ohm.
+
+The disturb bench now runs the bank at 100, 200 and 400 MHz in turn, each
+for 1.2 us, prints each clock's figure (disturb_mv_100, _200, _400, with
+the settled shift, the peak and vout alone), and the row takes the worst.
+In the sign-off run of 4c2469d (blocks extracted) it reads
+as in the following table.
+
++---------+-------+-----------------+-----------------+----------------+----------------+
+| Corner  | Clock | Settled shift   | Peak excursion, | Largest dip    | vout alone,    |
+|         | (MHz) | (mV)            | first edge (mV) | after it (mV)  | peak (mV)      |
++=========+=======+=================+=================+================+================+
+| tt      | 100   | -0.05           | 0.51            | 0.29           | 1.15           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| tt      | 200   | -0.11           | 0.51            | 0.35           | 1.20           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| tt      | 400   | -0.22           | 0.51            | 0.48           | 1.30           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ss_cold | 100   | -0.05           | 0.41            | 0.28           | 0.93           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ss_cold | 200   | -0.09           | 0.41            | 0.33           | 0.97           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ss_cold | 400   | -0.20           | 0.41            | 0.44           | 1.05           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ff_hot  | 100   | -0.07           | 0.60            | 0.33           | 1.37           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ff_hot  | 200   | -0.14           | 0.60            | 0.40           | 1.43           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+| ff_hot  | 400   | -0.30           | 0.60            | 0.58           | 1.58           |
++---------+-------+-----------------+-----------------+----------------+----------------+
+
+The row reads 0.51, 0.44 and 0.60 mV at tt, ss_cold and ff_hot, against
+its 1 mV. The highest excursion is the spike at the bank's first edges
+(0.3 to 5.4 ns after it starts), the same at each clock. The
+settled shift doubles with the clock, as the charge that the bank draws
+does, and the largest dip after the first edge grows from 0.29 to 0.58 mV;
+at ss_cold and 400 MHz the dip (0.44 mV) sets the figure. The supply's
+ripple is 0.09 to 0.14 V peak to peak at every clock. The disturb bench
+takes 600 to 650 s of analysis time a corner for its three clocks.
+
+The change moved the channel's rows by little (sign-off run of 4c2469d
+against that of 1b1c624): PSRR 54.79 against 54.8 dB,
+supply power 214.87 uW, phase margin 64.56 deg, and the offset, output
+floor, input headroom and input range redrawn by the new instances
+(section 2.44 describes the same effect).
+
+2.53 Wait after a burst as long as a transmit slot
+--------------------------------------------------
+The wait of 4 us after the last burst rested on bursts of 40 and 300 ns,
+while a transmit slot lasts tens to hundreds of microseconds. A 41 GHz
+transient of that length is out of reach (a 300 ns burst at 0 dBm ran for
+more than 95 minutes of CPU), so benches/dark_slot_long.sp drives the
+long bursts through a stand-in for the detector's rectified shift, which
+the bench names as such: a current drawn from det into the common foot,
+shaped by the burst's envelope, at the level that holds det - foot at the
+shift of a 41 GHz burst run in the same deck (a search on the operating
+point to 20 pA), plus a pull through the detector's own conductance at det
+towards that level. The 41 GHz bursts are 300 ns at -25 dBm and 40 ns at
+0 dBm, and the stand-in runs the same bursts to be held against them, then
+bursts of 20, 100 and 500 us. Each run is read against a dark run of its
+own length and step, as in the dark_slot bench, until the output stays
+within 10 uV at the input. ``make dark-slot-long`` on 2bfa096 (blocks
+extracted, 45 minutes of wall time for both corners side by side) read the
+recovery times in the following table.
+
++----------------------------------+--------------+--------------+--------------+--------------+
+| Burst                            | tt, -25 dBm  | tt, 0 dBm    | ss_cold,     | ss_cold,     |
+|                                  | (ns)         | (ns)         | -25 dBm (ns) | 0 dBm (ns)   |
++==================================+==============+==============+==============+==============+
+| 41 GHz, 300 ns (-25 dBm) or      | 1029         | 2135         | 819          | 3286         |
+| 40 ns (0 dBm)                    |              |              |              |              |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, same burst             | 1030         | 2130         | 823          | 3279         |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, 40 ns                  | 461          | 2130         | 580          | 3279         |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, 300 ns                 | 1030         | 2978         | 823          | 3402         |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, 20 us                  | 1125         | 2817         | 989          | 3718         |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, 100 us                 | 1125         | 2817         | 989          | 3718         |
++----------------------------------+--------------+--------------+--------------+--------------+
+| stand-in, 500 us                 | 1125         | 2817         | 989          | 3718         |
++----------------------------------+--------------+--------------+--------------+--------------+
+
+The stand-in recovers as the 41 GHz burst does within 0.7% in all four
+cross-checks, and its 40 ns bursts at -25 dBm (461 and 580 ns) lie within
+2% of the dark_slot bench's 41 GHz bursts (459 and 570 ns, ``make
+dark-slot`` on 4c2469d). Past 20 us nothing changes: the readout and the
+feedback string have reached their held state, and the recovery reads the
+same to 0.1 ns at 20, 100 and 500 us. The slowest case is a long 0 dBm
+burst at ss_cold, 3.72 us, 0.32 us more than the stand-in's 300 ns burst
+and 0.43 us more than the 41 GHz burst of 40 ns. 20 us after
+every burst the output lies within 0.03 uV of dark at the output.
+
+The wait is now 5 us, 1.28 us beyond the slowest case simulated. The
+4 us wait would have held 0.28 us. Long bursts at ff_hot were not run; its
+40 ns bursts recover in 765 ns (-25 dBm) and 1.47 us (0 dBm), and the
+margin covers a rise like that of tt and ss_cold from 40 ns to 20 us (at
+most 2.4 times at -25 dBm). The stand-in holds the 0 dBm level that a
+40 ns burst reaches (det - foot at -623 mV at tt and -679 mV at ss_cold);
+a longer 0 dBm burst at 41 GHz may hold det lower still, which the
+stand-in does not show.
+
+The bench's print of the stand-in runs' held shift failed in that run,
+because its 1 ns window held too few of the stand-in runs' 10 ns steps
+(ngspice printed "out of interval" and "goal equals what?" for those
+runs, which the records' summary lists as errors). The recovery times do
+not use it. The bench now reads the stand-in's shift at the hold's end
+instead, and that change has not been run.
+
+2.54 Operating points lost with the damped supply bars
+------------------------------------------------------
+The damped bars added two nodes, each a MOS gate returned to vss through
+an rppd resistor, and three runs stopped at their start on the netlist of
+188c4ed:
+
+- The model's power points (the transient deck at reltol 1e-6 with the
+  trapezoidal rule) stopped with "timestep too small" at the supply
+  source's branch in the first step. The 13 pF direct bar sat straight
+  across the ideal source. The deck now feeds the channel through 1 mohm
+  of grid (rgrid). A 1 mohm series resistor in pins.inc, for every bench,
+  was tried first and dropped, because sample 13 of the darkdrift bench
+  then lost its operating point.
+- The model's network deck solved its DC map at 0.3, 0.6 and 0.9 uA of
+  injected current, each from nothing after a reset. At ss_cold the
+  0.3 uA point found no operating point (gmin and source stepping failed,
+  singular matrices at the mux's and the string's resistor nodes), the
+  model bench gave no figure there, and the model_drift row and the fault
+  that it guards failed in CI. The map's points now come from one DC
+  sweep over the injected current, each point starting from the last, and
+  ss_cold reads 13.44% (model_drift) and 0.62% (model_agreement), as on
+  8f8ad92.
+- The noise bench's transient in offset mode found no operating point at
+  tt, so the NEP row had no value. The bench now sets the same 1 Tohm node
+  shunt as the offset and loop benches (2.47). The shunt is a conductance
+  in the matrix and adds no noise, and the readout gain and output density
+  read as before (9.888 and 1.620 uV/rtHz); the NEP reads 98.2 pW/rtHz.
+
+2.55 Block limits from fixed budgets
+------------------------------------
+The bias bank's mirror_ratio limit, 6% at 3 sigma, had been derived from
+the measured dark spread to which the bank itself contributes, so the
+bank's row judged against a figure that it moved. The limit now comes from
+the specification's offset limit: a ratio error moves det - rep as an
+input-referred offset that the stored dark reading removes, as it removes
+the amplifier's, and the bank may add no more than the amplifier is
+allowed, 4.5 mV at 3 sigma. A 1% ratio error moves det - rep by 0.85 mV
+at tt and 0.93 mV at ff_hot (offset_per_pct_mv, the detector's I/gm and
+its 5 kohm feed), so the limit is 4.5/0.93 = 4.8%. The bank reads -2.8 to
++3.2% (30 samples), so the row holds.
+
+The feedback string's limit (1.7 to 1.5%) is derived with the tester's
+gain window in 2.50. The supply configuration's comment on the decoupling
+still described PMOS in accumulation, which DR-35 replaced. It now says
+that the inversion capacitance falls with the gate drive, so that the row
+binds at ss_cold.
 
 3. Records outside the sign-off run
 ===================================
@@ -1293,64 +1618,70 @@ at 0 and 100 C, the power points (the model bench's transient at eight
 powers, each with reltol scaled to its shift and less a dark run) at tt,
 ss_cold and ff_hot, and then models/records.py, which writes
 build/records/responsivity_power.csv, responsivity_temperature.csv,
-error_power.csv, error_budget.csv, input_range.csv and usable_range.csv.
-Its simulations ran on f4b5754 (about 25 minutes of wall time with other
-runs sharing the machine), and models/records.py was then run again on them
-with the spreads of the sign-off run of 2257aed, which differs from
-f4b5754 only in the offset bench. On 45c06be the whole target took 9
-minutes of wall time (51 minutes of CPU). On
-318397e, before KLU, the power points' bench took about 13 minutes a corner
-alone and passed its 30 minutes with three corners and other runs sharing
-the machine, so it was given 90 minutes. Against the records of 318397e
-with the power points of b9dbbe4, the transistor points moved by at most
-1 V/W and the model's figures not at all. The records at tt are given in the following table.
+error_power.csv, error_budget.csv, reading_noise.csv, input_range.csv and
+usable_range.csv. Its simulations ran on 4c2469d in the working tree that
+became that commit (about 11 minutes of wall time for both sets, with
+other runs sharing the machine), and models/records.py on them with the spreads of that commit's
+sign-off run. On 45c06be the whole target took 9 minutes of wall time
+(51 minutes of CPU). On 318397e, before KLU, the power points' bench took
+about 13 minutes a corner alone and passed its 30 minutes with three
+corners and other runs sharing the machine, so it was given 90 minutes.
+The records at tt are given in the following table.
 
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 | Power (dBm)          | -45    | -40    | -35    | -30    | -25    | -20    | -15    | -10    |
 +======================+========+========+========+========+========+========+========+========+
 | model (V/W)          | 1643   | 1644   | 1647   | 1657   | 1688   | 1774   | 1843   | none   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
-| transistors (V/W)    | 1634   | 1636   | 1641   | 1657   | 1699   | 1834   | 1952   | 1664   |
+| transistors (V/W)    | 1630   | 1633   | 1638   | 1654   | 1697   | 1833   | 1954   | 1667   |
 +----------------------+--------+--------+--------+--------+--------+--------+--------+--------+
 
 The model stops at -14 dBm, where the swing runs off the top of the swept
 curves, and past -16.5 dBm it holds the output at the readout's range, so
 its -15 dBm figure is a responsivity and not a reading. The transistor
-points at ss_cold are 1714, 1795 and 1967 V/W at -45, -25 and -20 dBm, and
-at ff_hot 1413, 1457 and 1548 V/W. Over temperature at -25 dBm, the model
-from the 27 C blocks gives 1790, 1688 and 1464 V/W at 0, 27 and 100 C
-against 1773, 1699 and 1500 V/W from transistor runs there, so it reads the
-drift 1.6 points high at 100 C. The model bench at the three temperatures
-agrees with its own transistors within 1.01% at -25 dBm.
+points at ff_hot are 1411, 1455 and 1547 V/W at -45, -25 and -20 dBm.
+Over temperature at -25 dBm, the model from the 27 C blocks gives 1790,
+1688 and 1464 V/W at 0, 27 and 100 C against 1770, 1697 and 1498 V/W from
+transistor runs there, so it reads the drift 1.6 points high at 100 C.
+The model bench at the three temperatures agrees with its own transistors
+within 0.87% at -25 dBm. Against the records of f4b5754 the transistor
+points moved by at most 4 V/W and the model's figures not at all.
 
 The input range in dBm of the datasheet (section 5) comes from the range
-bench's mean and 3 sigma figures of the sign-off run of 2257aed, set
+bench's mean and 3 sigma figures of the sign-off run of 4c2469d, set
 against the transistor points' shift with log shift interpolated in dBm.
 The Monte Carlo of the error budget (seed 20261223, 10000 dies) takes the
-dark residue's mean and sigma from the darkdrift bench of that run (-51.5
-and 98.3 uV, 30 samples), the normal-mode gain's and the 27 C
+dark residue's mean and sigma from the darkdrift bench of that run (-48.3
+and 112.7 uV, 30 samples), the normal-mode gain's and the 27 C
 responsivity's spread over process from its gain and drift benches (0.35%
 and 1.02% sigma), the feedback string's mismatch (0.38% sigma, added to
-the gain's, 2.42), the reference current's 1% sigma with a responsivity slope of
--0.84 (2.35), and the output noise from 100 Hz to 10 kHz (318 uV rms at
-tt). The model's NEP at 10 kHz is 97 pW/rtHz at tt against the noise
-bench's 98. The results are in the datasheet, section 7.
+the gain's, 2.42), the reference current's 1% sigma with a responsivity
+slope of -0.84 (2.35), and the readings' noise from each model run's
+output spectrum (2.51). The model's NEP at 10 kHz is 97 pW/rtHz at tt
+against the noise bench's 98. The results are in the datasheet, section 7.
 
 3.4 Tester sequence
 -------------------
-``make tester`` walks the wafer-sort sequence of the datasheet (section 8)
-in one dark transient of 2.5 ms at tt and slow_cold (benches/tester.sp,
-records configuration), reading the access pins with 200 pF and meters of
-10 Mohm, 100 Mohm and 1 Gohm through relays that open for the last phase,
-in which the ADC's stored reading is taken (2.39). On f4b5754 every reading
-settled within its band before the end of its phase, with the slowest at
-power-up (184 us from the start of a 10 us ramp at slow_cold, against a
-400 us wait) and in gain mode (155 us after the mode edge, against
-300 us). The gains read 9.933 and 9.940 at tt with 1 Gohm. The
-bench draws no mismatch, so the offset mode's step on a nominal die is
-under 0.1 mV. With the sink on from the start of the ramp, the iref pin
-sits below ground until the supply rises, because the bench has no ESD
-clamp there.
+``make tester`` first runs the gain bench at tt and at the sort's process
+corners (sort_fast, ff at 1.2 V and 27 C with bcs passives; sort_slow, ss
+at 1.2 V and 27 C with wcs passives), whose test gains, 9.9334 to 9.9418,
+and bend, at most 0.045%, set the good die's edges of the gain windows
+(2.50). It then walks the wafer-sort sequence of the datasheet (section 8)
+in one dark transient of 13.2 ms at tt and slow_cold (benches/tester.sp,
+records configuration), reading the access pins through the card's tip
+resistors, bypass relays and 200 pF with meters of 10 Mohm, 90 Mohm,
+100 Mohm and 1 Gohm, every reading a 1 ms average. On 188c4ed, whose
+netlist and tester decks 4c2469d keeps, every reading settled within its
+band before the end of its wait, the slowest against its wait behind the
+tip resistors (1.82 ms with 10 Mohm against 3 ms) and at power-up (184 us
+at slow_cold against 400 us). The meter check read 0.9099, 0.9890, 0.9901
+and 0.9990 on both pins at both corners and caught the 10 and 90 Mohm
+meters. The gains read 9.9345 and 9.9388 at tt with 1 Gohm. The bench
+draws no mismatch, so the offset mode's reading on a nominal die is under
+0.1 mV. With the sink on from the start of the ramp, the iref pin sits
+below ground until the supply rises, because the bench has no ESD clamp
+there. The bench is a noiseless transient; the tester noise bench of the
+sign-off configuration gives each reading's noise (2.50).
 
 3.5 Run times
 -------------
@@ -1375,3 +1706,14 @@ channel, its faults included (165 s). The disturb bench, now 1.2 us long,
 took 211 to 230 s of analysis time a corner against about 100 s for the
 300 ns bench. ``.ci/run`` on a fresh clone of 53fd9d0 took 1060 s of wall
 time, with the seven block configurations.
+
+The sign-off run of 4c2469d, made in the working tree that became that
+commit with ``-j 6`` while the records of 2.53 took two more cores, took
+1109 s for the channel's rows and 220 s for its faults (22 minutes of wall
+time). The disturb bench, with its three clocks, took 598 to 639 s a
+corner, the rf bench 706 to 727 s of analysis time, and the tester noise
+bench 3 to 5 s. ``.ci/run`` on a fresh clone of 188c4ed took 1597 s of
+wall time and failed, because the model bench lost its operating point at
+ss_cold and the noise bench at tt (2.54). ``make dark-slot`` on 4c2469d took
+20 minutes of wall time for its three corners side by side, and ``make
+dark-slot-long`` on 2bfa096 45 minutes for its two.

@@ -34,6 +34,17 @@ decoupling into PMOS in inversion and added the hold on the mirror gate
 before the block was drawn again, and added prints and recorded variants to
 the disturb bench.
 
+A review of 86d1121 with decks outside the project gave six findings
+(DR-39 to DR-44): the tester's windows against the readings' noise, the
+stored dark reading's noise in the model, the disturbance at faster logic
+clocks, the recovery after bursts as long as a transmit slot, records that
+ran on an older netlist, and a block limit derived from a figure that the
+block moves. Their fixes change the tester procedure (three tin levels, a
+meter check through tip resistors, 1 ms readings) and damp the supply
+block's decoupling with two resistors inside the block. The blocks' roles,
+the modes and the signal path are unchanged, so no new review of the plan
+was needed.
+
 The table below gives, for each finding, the failing case, its severity, the
 fix, and the run that covers it. Unless a row says otherwise, the figures of
 DR-1 to DR-19 come from the sign-off run that ``.ci/run`` made on a fresh
@@ -503,3 +514,111 @@ of the later run for every row.
        cells on the shared vdd read 0.38 to 0.45 mV and 0.52 to 0.63 mV
        (scratch runs on 1b1c624, design notes 2.46).
      - disturb bench variants, recorded outside the sign-off run.
+   * - DR-39
+     - The tester's windows ignored the output's noise. A .noise run of the
+       channel at tt (normal mode, dark, 200 pF and 1 Gohm on the access
+       pins) gave 136 uV/rtHz at 1 Hz at the output, 14.4 at 100 Hz and
+       1.6 at 10 kHz, mostly flicker. Step 5's two ADC readings 300 us
+       apart differed by 240 to 390 uV rms against a 100 uV window, the two
+       gains of 30 mV steps agreed within 0.5% for only 70 to 98% of good
+       dies, each gain carried 0.15 to 0.36% rms that the 2% window did not
+       budget, and no reading had an averaging time. The string's limit of
+       1.7% left nothing of the window for the divider, the meter or noise.
+     - high
+     - Every reading is a 1 ms average (benches/tester_procedure.inc). The
+       tester noise bench computes each reading's and each compared
+       difference's noise from .noise spectra in offset, gain and normal
+       mode through the averaging and spacing (models/tester_noise.py,
+       models/reading_noise.py, with tests), and the row tester_false_fail
+       holds the largest false-fail rate of a good die at its window's
+       edge to 0.1% a step. Gain mode uses three tin levels 100 mV apart
+       and an agreement window of 0.4%. Step 5 is replaced by a meter check
+       through 1 Mohm tip resistors on the card (ratio floor 0.98965),
+       which catches a 10 Mohm and a 90 Mohm meter. The string's limit is
+       1.5% from every term of the window (design notes 2.50).
+     - tester_noise bench in the sign-off run of 4c2469d: largest false-fail
+       rate 0.031, 0.032 and 0.073% at tt, ss_cold and ff_hot (the meter
+       check on tout), gain sigma 0.053 to 0.057%, agreement sigma 0.087
+       to 0.093%, a 90 Mohm meter caught in 99.999% of readings.
+       ``make tester`` on 188c4ed, whose netlist and tester decks 4c2469d
+       keeps: tip ratios 0.9099 (10 Mohm) and 0.9890
+       (90 Mohm) caught, 0.9901 (100 Mohm) and 0.9990 (1 Gohm) passed, at
+       tt and slow_cold. feedback configuration: string +0.85% against 1.5%.
+   * - DR-40
+     - The model drew noise on the mission reading only. The stored dark
+       reading carries 32 to 44 uV rms at the input, frozen into every
+       later estimate, flicker does not average down over the slot
+       readings, and the datasheet's 27 C low end of -35.1 dBm rested on
+       it. The devices that set the output's noise were not named.
+     - high
+     - The model bench writes the output's spectrum from 1e-10 Hz to
+       100 MHz, and models/records.py draws the difference of the stored
+       1 ms reading and the mission reading a year later, and the exact
+       combination of 16 slot readings one 2.5 ms frame apart, each with
+       its flicker band from the interval between the readings. The design
+       notes (2.51) name the devices at 10 Hz, 1 kHz and 10 kHz: the
+       detector's signal fingers and the bias PMOS feeding them set 80 to
+       86%, the readout 3.1 to 21.1%, and the 1/f corner lies near 38 kHz,
+       so no attempt on the readout was needed.
+     - ``make model-records`` on 4c2469d: stored difference 1.07 mV rms at the
+       output at tt (108 uV at the input), slot combination 0.42 mV. The
+       stored case's low end at 27 C is -30.0 dBm and it has no usable
+       range at 100 C (1.04 dB at -25 dBm); the slot case's low ends are
+       -34.9, -33.7 and -28.2 dBm at 0, 27 and 100 C (datasheet section 7).
+   * - DR-41
+     - The disturbance row held at a 100 MHz clock only. At ff_hot,
+       blocks extracted, it read 1.40 mV at 200 MHz and 4.02 mV at
+       400 MHz (3.13 mV at ss_cold), because the decoupling rang with the
+       bench's 1 nH near 0.8 GHz at a Q of about 10 (DR-36 had left it
+       undamped).
+     - high
+     - Two of the supply block's three bars (26 pF) return to vss through
+       rppd resistors of 16.7 ohm each, which takes the feed's peak
+       impedance from about 50 to 11 ohm. The block is drawn again
+       (7104 um2) with a new row on the peak (at most 15 ohm). The disturb
+       bench runs 100, 200 and 400 MHz and the row takes the worst, with
+       each clock's figure and vout alone printed (design notes 2.52).
+       Met at the first attempt.
+     - disturb bench in the sign-off run of 4c2469d: 0.51, 0.44 and 0.60 mV at
+       tt, ss_cold and ff_hot, worst of the three clocks (vout alone 0.93
+       to 1.58 mV). supply configuration: feed peak 11.3 ohm at ss_cold,
+       decoupling 37.4 pF, DRC 0, LVS match.
+   * - DR-42
+     - The 4 us wait after a burst rested on bursts of 40 and 300 ns,
+       while a transmit slot lasts tens to hundreds of microseconds.
+     - medium
+     - benches/dark_slot_long.sp drives bursts of 20, 100 and 500 us
+       through a named stand-in for the detector's rectified shift, set
+       from and held against 41 GHz bursts in the same deck (300 ns at
+       -25 dBm, 40 ns at 0 dBm), at tt and ss_cold. The slowest recovery is
+       3.72 us (0 dBm, ss_cold), the same from 20 to 500 us, and the wait
+       is now 5 us (design notes 2.53). Long bursts at ff_hot were not run.
+     - ``make dark-slot-long`` on 2bfa096: stand-in against 41 GHz 1030
+       against 1029 ns and 2130 against 2135 ns at tt, 823 against 819 ns
+       and 3279 against 3286 ns at ss_cold. ``make dark-slot`` on 4c2469d:
+       459, 570 and 765 ns after -25 dBm and 2.14, 3.29 and 1.47 us after
+       0 dBm at tt, ss_cold and ff_hot (40 ns bursts).
+   * - DR-43
+     - The tester, dark-slot, crest, settled-rf and model records that the
+       datasheet cited ran on f4b5754 and f74c5ee, before the supply block
+       moved the mode decoder and the mux onto vddq and held the mirror
+       gate.
+     - medium
+     - The dark-slot and model records are run again on 4c2469d and cited
+       there, and the tester records on 188c4ed, whose netlist and tester
+       decks 4c2469d keeps. The crest and rf_settled records stay on f4b5754, and
+       the datasheet says so beside each of their tables; the assembled
+       core reruns them.
+     - ``make tester`` on 188c4ed, ``make dark-slot``, ``make
+       dark-slot-long`` and ``make model-records`` on 4c2469d (design notes
+       2.53, 3.3 and 3.4).
+   * - DR-44
+     - The bias bank's mirror_ratio limit (6% at 3 sigma) was derived from
+       the measured dark spread to which the bank contributes, and the
+       supply configuration's comment still described the decoupling in
+       accumulation.
+     - low
+     - The limit comes from the specification's offset limit, 4.5 mV over
+       0.93 mV per % at ff_hot, 4.8% (design notes 2.55), and the comment
+       describes the bars in inversion.
+     - bias configuration: -2.8 to +3.2% (30 samples) against 4.8%.

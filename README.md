@@ -43,42 +43,41 @@ design failure and its fix, are doc/design_notes.rst.
  replica, 8 units, each behind 5 k, on foot --- vref ---[R1]--- fb ---[R2]-----------------+
                                                  +-[100 k]- tref
  sapdet_bias: PMOS mirror bank from iref        sapdet_mode: tm0, tm1 (pulled down) -> gate enables
- sapdet_supply: 38 pF vdd to vss, 11 pF pbias to vdd, vddq (100 kohm, 2 pF) for sapdet_mode and the mux
+ sapdet_supply: 38 pF vdd to vss (26 pF of it behind 8 ohm), 11 pF pbias to vdd, vddq (100 kohm, 2 pF) for sapdet_mode and the mux
 ```
 
 ## 2. Results
 
 The following table gives the binding rows of the specification from
-`signoff run signoff/sapdet.toml` on 1b1c624. The later commits repeat
-these figures in `.ci/run`, except the model's row, whose bias deck gained
-the supply block in 8f8ad92. Each figure is the worst over
+`signoff run signoff/sapdet.toml` on 4c2469d. Each figure is the worst over
 the corners tt, ss_cold and ff_hot. The seven drawn analog blocks were
 simulated from their extracted layouts, the input lines and the mode
 decoder from their netlists, and the wiring between the blocks is
 estimated, so the sign-off labels the channel's rows "met on the
 schematic". The run ends in `SIGNOFF OPEN` and the channel is not signed
-off, because the project's own dark_residue row is unmet (-380 uV at 3
+off, because the project's own dark_residue row is unmet (-386 uV at 3
 sigma against 63 uV, recorded out of reach). The datasheet, section 5,
-holds every row.
+holds every row, the project's own rows among them (the tester's
+false-fail rate reads 0.073% against 0.1%).
 
 | Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 1b1c624 |
-| responsivity drift, 0 to 100 C | <= 15% | 12.4% | ss_cold | met on the schematic | drift, 1b1c624 |
-| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 1b1c624 |
-| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.71 mV (30 samples) | tt | met on the schematic | offset, 1b1c624 |
-| supply rejection at 100 kHz | >= 30 dB | 54.8 dB | tt | met on the schematic | psrr, 1b1c624 |
-| test-mode gain against normal gain | <= 2% | 1.01% | ff_hot | met on the schematic | gain, 1b1c624 |
-| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 1b1c624 |
-| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 1b1c624 |
-| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 1b1c624 |
-| phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 1b1c624 |
-| model against transistors | <= 10% | 0.62% | ss_cold | met on the schematic | model, 8f8ad92 |
-| mode decoder bench failures | 0 | 0 | | met | logic, 1b1c624 |
-| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 1b1c624 |
-| mode decoder violations | 0 | 0 | | met | flow, 1b1c624 |
-| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 1b1c624 |
-| output disturbance from the chip's logic, settled or peak (stretch) | <= 1 mV | 0.63 mV | ff_hot | met on the schematic | disturb, 1b1c624 |
+| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 4c2469d |
+| responsivity drift, 0 to 100 C | <= 15% | 12.4% | ss_cold | met on the schematic | drift, 4c2469d |
+| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 4c2469d |
+| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.59 mV (30 samples) | tt | met on the schematic | offset, 4c2469d |
+| supply rejection at 100 kHz | >= 30 dB | 54.8 dB | tt | met on the schematic | psrr, 4c2469d |
+| test-mode gain against normal gain | <= 2% | 1.00% | ff_hot | met on the schematic | gain, 4c2469d |
+| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 4c2469d |
+| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 4c2469d |
+| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 4c2469d |
+| phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 4c2469d |
+| model against transistors | <= 10% | 0.62% | ss_cold | met on the schematic | model, 4c2469d |
+| mode decoder bench failures | 0 | 0 | | met | logic, 4c2469d |
+| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 4c2469d |
+| mode decoder violations | 0 | 0 | | met | flow, 4c2469d |
+| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 4c2469d |
+| output disturbance from the chip's logic, settled or peak, worst of 100, 200 and 400 MHz clocks (stretch) | <= 1 mV | 0.60 mV | ff_hot | met on the schematic | disturb, 4c2469d |
 
 ## 3. Tools and set-up
 
@@ -110,8 +109,10 @@ benches at the crossing corners), `make drift-seeds` (drift over 30 mismatch
 samples), `make model-records` (the model over power and temperature, its
 error budget and the transistor points it is drawn against, at tt, ss_cold
 and ff_hot), `make tester` (the wafer-sort sequence in one transient, with
-three meters), `make rf-settled` (the rf bench's channel for 1.5 us),
-`make dark-slot` (the output's recovery after a 41 GHz burst), `make crest`
+four meters), `make rf-settled` (the rf bench's channel for 1.5 us),
+`make dark-slot` (the output's recovery after a 41 GHz burst), `make
+dark-slot-long` (the same after bursts of up to 500 us, through a stand-in
+held against a 41 GHz burst), `make crest`
 (the reading of multi-tone inputs against CW, transistors and model) and
 `make sweep-power` (the detector's responsivity from -40 to -20 dBm at tt,
 read in offset mode over 25 ns). `make curves` draws the datasheet's curves
