@@ -368,7 +368,7 @@ the following table.
 | sapdet_feedback | feedback factor against  | within 0.5%  | -0.0066% at ff_hot | 6844 um2  |
 |                 | 0.1                      |              |                    |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
-| sapdet_feedback | ratio's spread, mean and | within 1.5%  | +0.85% (30         |           |
+| sapdet_feedback | ratio's spread, mean and | within 1.5%  | +1.15% (30         |           |
 |                 | 3 sigma                  |              | samples, tt)       |           |
 +-----------------+--------------------------+--------------+--------------------+-----------+
 | sapdet_testmux  | divider ratio            | within 0.5%  | -0.12% at ff_hot   | 9722 um2  |

@@ -1285,7 +1285,9 @@ With the gain window's terms fixed, the feedback string's 3 sigma limit
 was derived again: 2% less 0.1% of process, 0.1% of meter and 3.09 times
 0.057% of noise leaves 1.62%, and the divider's 0.5% in quadrature leaves
 1.54%, held to 1.5% (it was 1.7%, all that process left of the window).
-The string reads +0.85% (30 samples).
+The string reads +1.15% at 3 sigma (30 samples, feedback configuration
+in CI on a fresh clone of 1866299; 2.48 gave +0.85% on 8f8ad92, before
+the damping resistors' instances redrew the samples).
 
 ``make tester`` walks the new sequence (3.4, run on 188c4ed, whose netlist
 and tester decks 4c2469d keeps). The 10 Mohm meter reads a
@@ -1712,8 +1714,11 @@ commit with ``-j 6`` while the records of 2.53 took two more cores, took
 1109 s for the channel's rows and 220 s for its faults (22 minutes of wall
 time). The disturb bench, with its three clocks, took 598 to 639 s a
 corner, the rf bench 706 to 727 s of analysis time, and the tester noise
-bench 3 to 5 s. ``.ci/run`` on a fresh clone of 188c4ed took 1597 s of
-wall time and failed, because the model bench lost its operating point at
-ss_cold and the noise bench at tt (2.54). ``make dark-slot`` on 4c2469d took
-20 minutes of wall time for its three corners side by side, and ``make
-dark-slot-long`` on 2bfa096 45 minutes for its two.
+bench 3 to 5 s. ``.ci/run`` on a fresh clone of 188c4ed took 1597 s of wall
+time and failed, because the model bench lost its operating point at
+ss_cold and the noise bench at tt (2.54). ``make dark-slot`` on 4c2469d
+took 20 minutes of wall time for its three corners side by side, and ``make
+dark-slot-long`` on 2bfa096 45 minutes for its two. ``.ci/run`` on a fresh
+clone of 1866299 took 1634 s of wall time and passed, with the channel's
+sign-off open on dark_residue alone (1094 s for its rows and 212 s for its
+faults).

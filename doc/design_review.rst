@@ -543,7 +543,8 @@ of the later run for every row.
        ``make tester`` on 188c4ed, whose netlist and tester decks 4c2469d
        keeps: tip ratios 0.9099 (10 Mohm) and 0.9890
        (90 Mohm) caught, 0.9901 (100 Mohm) and 0.9990 (1 Gohm) passed, at
-       tt and slow_cold. feedback configuration: string +0.85% against 1.5%.
+       tt and slow_cold. feedback configuration in CI on 1866299:
+       string +1.15% against 1.5%.
    * - DR-40
      - The model drew noise on the mission reading only. The stored dark
        reading carries 32 to 44 uV rms at the input, frozen into every
