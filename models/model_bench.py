@@ -73,6 +73,17 @@ def echo_phasor(name, expression):
     return echo(name + "_re", f"real({expression})") + echo(name + "_im", f"imag({expression})")
 
 
+def map_points():
+    """Index of each injected current of the map in the range sweep."""
+    points = []
+    for current in INJECT:
+        point = round(current / RANGE_SWEEP[1])
+        if abs(point * RANGE_SWEEP[1] - current) > 1e-3 * RANGE_SWEEP[1] or current > RANGE_SWEEP[0]:
+            raise ValueError(f"{current:g} A is no point of the range sweep")
+        points.append(point)
+    return points
+
+
 def network_deck():
     """The channel dark in normal mode: operating point, 41 GHz network,
     output noise and its spectrum, supply gain, the readout's DC map of
@@ -81,13 +92,12 @@ def network_deck():
     device = {"ptc": f"v({PROBES['ptc']})",
               "det": f"v({PROBES['detrf']})-v({PROBES['foot']})"}
     body = pins("normal") + f"""
-.param inject=0
 vrf    rfs   0     dc 0 ac 0
 rrf    rfs   rfin  50
 xdut   rfin vout vref tout tref tin iref tm0 tm1 vdd 0   sapdet
 iptc   0     {PROBES['ptc']}  dc 0 ac 0
 idet   {PROBES['foot']} {PROBES['detrf']}  dc 0 ac 0
-iread  {PROBES['det']} {PROBES['foot']}  dc {{inject}}
+iread  {PROBES['det']} {PROBES['foot']}  dc 0
 
 .control
 set num_threads=1
@@ -113,15 +123,13 @@ op
     body += "alter @idet[acmag]=0\nalter @vsup[acmag]=1\nac lin 1 100k 100k\n"
     body += echo("supply_gain", "mag(v(vout)-v(vref))")
     body += "alter @vsup[acmag]=0\n"
-    # The map's points come from one sweep, each point starting from the
+    # The map's points are points of the range sweep, each solved from the
     # last. Solved from nothing at 0.3 uA, ss_cold found no operating point
     # on the netlist with the supply block's damped bars.
-    step = INJECT[1] - INJECT[0]
-    body += f"dc iread {INJECT[0]:g} {INJECT[-1]:g} {step:g}\n"
-    for index in range(len(INJECT)):
-        body += echo(f"map_shift{index}", f"v({PROBES['det']})[{index}]-v({PROBES['foot']})[{index}]")
-        body += echo(f"map_output{index}", f"v(vout)[{index}]-v(vref)[{index}]")
     body += f"dc iread 0 {RANGE_SWEEP[0]:g} {RANGE_SWEEP[1]:g}\n"
+    for index, point in enumerate(map_points()):
+        body += echo(f"map_shift{index}", f"v({PROBES['det']})[{point}]-v({PROBES['foot']})[{point}]")
+        body += echo(f"map_output{index}", f"v(vout)[{point}]-v(vref)[{point}]")
     body += f"let range_detector = v({PROBES['det']})-v({PROBES['foot']})\n"
     body += "let range_readout = v(vout)-v(vref)\n"
     body += "wrdata range_detector.txt range_detector\nwrdata range_readout.txt range_readout\n"

@@ -550,3 +550,22 @@ def test_usable_range_without_a_span_says_none(monkeypatch):
                                         np.random.default_rng(5))
     assert stored[0] == "stored" and stored[2:4] == ("none", "none") and stored[6] > 1.0
     assert slot[0] == "slot" and slot[2] < -25.0 < slot[3] and slot[6] < 1.0
+
+
+# ------------------------------------------------------------------------------
+# DC map taken from the range sweep
+# ------------------------------------------------------------------------------
+
+def test_map_points_fall_on_the_range_sweep():
+    import model_bench
+    assert model_bench.map_points() == [0, 12, 24, 36]
+
+
+def test_map_point_off_the_sweep_fails(monkeypatch):
+    import model_bench
+    monkeypatch.setattr(model_bench, "INJECT", (0.0, 0.31e-6))
+    with pytest.raises(ValueError):
+        model_bench.map_points()
+    monkeypatch.setattr(model_bench, "INJECT", (0.0, 7e-6))
+    with pytest.raises(ValueError):
+        model_bench.map_points()
