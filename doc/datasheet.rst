@@ -180,8 +180,8 @@ the specification is given in the following table.
 | readout loop             |                   | alone; 66.8 with the       |         | extracted |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model against            | <= 10%            | 0.62%                      | ss_cold | model,    | model     |
-| transistors, output at   |                   |                            |         | blocks    |           |
+| model against            | <= 10%            | 0.63% (model bench on      | ss_cold | model,    | model     |
+| transistors, output at   |                   | c16688c)                   |         | blocks    |           |
 | -25 dBm                  |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |
@@ -460,8 +460,8 @@ of the channel. Every parameter comes from block simulations at the corner
 driven at 41 GHz for 12 ns, and its fall over the fall that its own DC
 curve predicts at the same swing (1.06 to 1.08) scales the detector's
 fall. The channel's output at -25 and -35 dBm is then predicted, and the
-model agrees with the transistors within 0.62% at -25 dBm at every corner
-(sign-off run of 4c2469d), and within 0.87% at 0 and 100 C at tt (``make
+model agrees with the transistors within 0.63% at -25 dBm at every corner
+(sign-off run of 4c2469d, and the model bench at ss_cold on c16688c), and within 0.87% at 0 and 100 C at tt (``make
 model-records`` on 4c2469d). Its noise-equivalent power at 10 kHz is
 97 pW/rtHz at tt, against the noise bench's estimate of 98 pW/rtHz.
 

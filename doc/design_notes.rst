@@ -1526,6 +1526,13 @@ an rppd resistor, and three runs stopped at their start on the netlist of
   in the matrix and adds no noise, and the readout gain and output density
   read as before (9.888 and 1.620 uV/rtHz); the NEP reads 98.2 pW/rtHz.
 
+The map's sweep repeated the first points of the range sweep that follows
+it, so since c16688c the map reads those points of the range sweep
+(map_points, which fails on a current that is no point of it). The
+model bench at ss_cold on c16688c reads 13.44% (model_drift) and 0.63%
+(model_agreement, 0.624% before), the small change that solving from
+the previous point of a finer sweep leaves.
+
 2.55 Block limits from fixed budgets
 ------------------------------------
 The bias bank's mirror_ratio limit, 6% at 3 sigma, had been derived from

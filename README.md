@@ -72,7 +72,7 @@ false-fail rate reads 0.073% against 0.1%).
 | channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 4c2469d |
 | channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 4c2469d |
 | phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 4c2469d |
-| model against transistors | <= 10% | 0.62% | ss_cold | met on the schematic | model, 4c2469d |
+| model against transistors | <= 10% | 0.63% | ss_cold | met on the schematic | model, c16688c |
 | mode decoder bench failures | 0 | 0 | | met | logic, 4c2469d |
 | mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 4c2469d |
 | mode decoder violations | 0 | 0 | | met | flow, 4c2469d |
