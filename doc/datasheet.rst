@@ -860,7 +860,11 @@ A failing reading points at the blocks in the following table.
 
 Every analog leaf block is drawn in KLayout from the kit's PCells by
 layout/sapdet_layout.py, each with zero DRC errors and an LVS match in its
-own sign-off configuration. The mode decoder is placed and routed by the
+own sign-off configuration. The sign-off's deck does not report the kit's
+wide-line space (M1.e, 0.22 um beside Metal1 wider than 0.3 um over more
+than 1 um) between two lines that are both wide, so the blocks were also
+read with a KLayout space query for it, which finds none (design notes
+2.56). The mode decoder is placed and routed by the
 kit's stock OpenROAD flow. The core has not been assembled yet, so its
 outline and pin placement are not fixed, and the channel's benches carry
 estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on

@@ -1552,6 +1552,30 @@ still described PMOS in accumulation, which DR-35 replaced. It now says
 that the inversion capacitance falls with the gate drive, so that the row
 binds at ss_cold.
 
+2.56 Pair's gate risers side by side
+------------------------------------
+In each column of the op-amp's input pair, the gate riser of row one and
+that of row two run side by side between the inp and inn tracks, over
+1.4 um where row one rises to inn and row two drops to inp (12 of the 26
+columns). Rule M1.e of the kit asks 0.22 um of space beside a Metal1 line
+wider than 0.3 um over a run of more than 1.0 um. With both risers 0.4 um
+wide inside the 1 um gate they stood 0.2 um apart and broke it. Each riser
+is now 0.3 um wide and flush with its own gate edge, so the two stand
+0.4 um apart. Their 0.4 um via landings, at different heights, keep
+0.35 um from the other riser. The extracted inn to inp capacitance falls
+from 11.7 to 9.8 fF, and the block's phase margin row reads 64.4 deg, as
+before (``signoff run signoff/sapdet_opamp.toml`` on the working tree
+that became the commit which narrowed the risers).
+
+The sign-off's DRC does not report this case. The kit's deck checks M1.e
+as the separation of Metal1 from its own wide part (the layer opened by
+0.15 um). On the 0.4 um drawing that check found none, in the sign-off and
+in the kit's run_drc.py in deep and flat modes, where both lines are wide,
+while a KLayout space query of the wide part against itself found the 12. The same query, for Metal1 at 0.22 um
+and Metal2 to Metal5 at 0.24 um beside lines wider than 0.39 um, finds no
+violation on any of the seven drawn blocks with the narrowed risers. The
+query was run by hand and is not part of CI.
+
 3. Records outside the sign-off run
 ===================================
 

@@ -621,9 +621,12 @@ def opamp():
                 continue
             drop(stripes[1], edge_sd, tracks[drain[net]])
 
-            # row one rises on the left of its gate, row two on the right
-            x_riser = gates[0][0] + 0.2 if side < 0 else gates[0][1] - 0.2
-            riser("Metal1", x_riser, y_gate, gate_track[net], 0.4, "Metal2")
+            # Row one rises on the left of its gate, row two on the right. The
+            # two risers of a column run side by side between the inp and inn
+            # tracks, so each stays 0.3 um wide, clear of M1.e's 0.22 um space
+            # beside a wider line.
+            x_riser = gates[0][0] + 0.15 if side < 0 else gates[0][1] - 0.15
+            riser("Metal1", x_riser, y_gate, gate_track[net], 0.3, "Metal2")
 
     right_pair = x_pair + len(row1) * pitch_pair - 0.32
     track("Metal2", x_pair, right_pair, y_inp, wire)
