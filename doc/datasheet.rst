@@ -133,17 +133,23 @@ difference.
 5. Electrical characteristics
 =============================
 
-The characteristics below come from the sign-off run of commit 4c2469d
-(``signoff run signoff/sapdet.toml``), at the corners tt (tt, 1.2 V, 27 C),
-ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 100 C, bcs
-passives), unless a row names another run. The figure is the worst over the
+The characteristics below come from the sign-off run of commit b1ca5b8
+(``signoff run signoff/sapdet.toml`` in ``.ci/run``), at the corners tt
+(tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
+1.32 V, 100 C, bcs passives), unless a row names another run. The figure is the worst over the
 corners, with its corner. A row marked 30 samples is judged on 30
 fixed-seed mismatch samples. The source "blocks extracted" means the seven
 drawn analog blocks simulated from their extracted layouts, the input
 lines and the mode decoder from their netlists, and the wiring between the
 blocks estimated (section 9). The sign-off labels these rows "met on the
-schematic", because two of its listed cells have no layout. Every row of
-the specification is given in the following table.
+schematic", because two of its listed cells have no layout. A run that
+names an earlier commit was made before the op-amp's pair gate risers were
+narrowed to 0.3 um on b1ca5b8 (design notes 2.56) and has not been
+repeated. That change lowers the extracted inn to inp capacitance from
+11.7 to 9.8 fF and moves no row of the sign-off run by its last quoted
+digit except the channel output (14084 and 12172 V/W on 4c2469d) and the
+open pins' dark output (-0.02 uV on 4c2469d). Every row of the
+specification is given in the following table.
 
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | Parameter                | Limit             | Figure                     | Corner  | Source    | Bench     |
@@ -170,18 +176,18 @@ the specification is given in the following table.
 | supply power, reference  | <= 250 uW at tt   | 215 uW                     | tt      | blocks    | power     |
 | included                 |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 14084 V/W, 200 ns after    | tt      | blocks    | rf        |
+| channel output over      | >= 3800 V/W       | 14087 V/W, 200 ns after    | tt      | blocks    | rf        |
 | power, -25 dBm, at tt    |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| channel output over      | >= 3800 V/W       | 12172 V/W, 200 ns after    | ff_hot  | blocks    | rf        |
+| channel output over      | >= 3800 V/W       | 12177 V/W, 200 ns after    | ff_hot  | blocks    | rf        |
 | power, -25 dBm           |                   | the RF starts              |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | phase margin of the      | >= 60 deg         | 64.6 deg (gain mode, ADC   | ff_hot  | blocks    | loop      |
 | readout loop             |                   | alone; 66.8 with the       |         | extracted |           |
 |                          |                   | tester's probe)            |         |           |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
-| model against            | <= 10%            | 0.63% (model bench on      | ss_cold | model,    | model     |
-| transistors, output at   |                   | c16688c)                   |         | blocks    |           |
+| model against            | <= 10%            | 0.63%                      | ss_cold | model,    | model     |
+| transistors, output at   |                   |                            |         | blocks    |           |
 | -25 dBm                  |                   |                            |         | extracted |           |
 +--------------------------+-------------------+----------------------------+---------+-----------+-----------+
 | mode decoder bench and   | 0 failures        | 0 (RTL and mapped gates)   |         | RTL,      | logic     |
@@ -230,7 +236,7 @@ The project holds rows of its own, given in the following table.
 | of the small-signal      | tt, 19.7 at       | samples)                   |         |           |             |
 | gain, mean less 3 sigma  | ss_cold           |                            |         |           |             |
 +--------------------------+-------------------+----------------------------+---------+-----------+-------------+
-| dark output with tm0 and | within 1 mV       | -0.02 uV                   | ff_hot  | blocks    | openpins    |
+| dark output with tm0 and | within 1 mV       | -0.03 uV                   | ff_hot  | blocks    | openpins    |
 | tm1 open, against both   |                   |                            |         | extracted |             |
 | driven low               |                   |                            |         |           |             |
 +--------------------------+-------------------+----------------------------+---------+-----------+-------------+
@@ -461,7 +467,7 @@ driven at 41 GHz for 12 ns, and its fall over the fall that its own DC
 curve predicts at the same swing (1.06 to 1.08) scales the detector's
 fall. The channel's output at -25 and -35 dBm is then predicted, and the
 model agrees with the transistors within 0.63% at -25 dBm at every corner
-(sign-off run of 4c2469d, and the model bench at ss_cold on c16688c), and within 0.87% at 0 and 100 C at tt (``make
+(sign-off run of b1ca5b8), and within 0.87% at 0 and 100 C at tt (``make
 model-records`` on 4c2469d). Its noise-equivalent power at 10 kHz is
 97 pW/rtHz at tt, against the noise bench's estimate of 98 pW/rtHz.
 
@@ -863,13 +869,13 @@ layout/sapdet_layout.py, each with zero DRC errors and an LVS match in its
 own sign-off configuration. The sign-off's deck does not report the kit's
 wide-line space (M1.e, 0.22 um beside Metal1 wider than 0.3 um over more
 than 1 um) between two lines that are both wide, so the blocks were also
-read with a KLayout space query for it, which finds none (design notes
-2.56). The mode decoder is placed and routed by the
-kit's stock OpenROAD flow. The core has not been assembled yet, so its
+read with a KLayout space query for it, which finds none on b1ca5b8
+(design notes 2.56). The mode decoder is placed and routed by the kit's
+stock OpenROAD flow. The core has not been assembled yet, so its
 outline and pin placement are not fixed, and the channel's benches carry
 estimated wire loads between the blocks (3 fF on rfn, 2 fF on ptcn, 3 fF on
 ptcr and 6 fF on det). The drawn blocks and their pins are given in the
-following table (build/gds, made by ``make layout`` on 4c2469d, and
+following table (build/gds, made by ``make layout`` on b1ca5b8, and
 the flow's results for the decoder). Positions are from each block's lower
 left corner.
 

@@ -1558,23 +1558,24 @@ In each column of the op-amp's input pair, the gate riser of row one and
 that of row two run side by side between the inp and inn tracks, over
 1.4 um where row one rises to inn and row two drops to inp (12 of the 26
 columns). Rule M1.e of the kit asks 0.22 um of space beside a Metal1 line
-wider than 0.3 um over a run of more than 1.0 um. With both risers 0.4 um
-wide inside the 1 um gate they stood 0.2 um apart and broke it. Each riser
-is now 0.3 um wide and flush with its own gate edge, so the two stand
-0.4 um apart. Their 0.4 um via landings, at different heights, keep
-0.35 um from the other riser. The extracted inn to inp capacitance falls
-from 11.7 to 9.8 fF, and the block's phase margin row reads 64.4 deg, as
-before (``signoff run signoff/sapdet_opamp.toml`` on the working tree
-that became the commit which narrowed the risers).
+wider than 0.3 um over a run of more than 1.0 um, and two 0.4 um risers
+inside the 1 um gate would stand 0.2 um apart. Each riser is therefore
+0.3 um wide and flush with its own gate edge, so the two stand 0.4 um
+apart, and their 0.4 um via landings, at different heights, keep 0.35 um
+from the other riser. The extracted inn to inp capacitance is 9.8 fF, and
+the block's phase margin row reads 64.4 deg (sign-off run of
+sapdet_opamp.toml on b1ca5b8).
 
-The sign-off's DRC does not report this case. The kit's deck checks M1.e
-as the separation of Metal1 from its own wide part (the layer opened by
-0.15 um). On the 0.4 um drawing that check found none, in the sign-off and
-in the kit's run_drc.py in deep and flat modes, where both lines are wide,
-while a KLayout space query of the wide part against itself found the 12. The same query, for Metal1 at 0.22 um
-and Metal2 to Metal5 at 0.24 um beside lines wider than 0.39 um, finds no
-violation on any of the seven drawn blocks with the narrowed risers. The
-query was run by hand and is not part of CI.
+The sign-off's DRC does not report M1.e between two lines that are both
+wide. The kit's deck checks the rule as the separation of Metal1 from its
+own wide part (the layer opened by 0.15 um), which reports nothing for two
+0.4 um lines 0.2 um apart over 1.4 um, in the sign-off and in the kit's
+run_drc.py in deep and flat modes alike. The seven blocks built on b1ca5b8
+were therefore read with a KLayout space query of each metal's wide part
+against itself and against the whole layer (Metal1 0.22 um beside lines
+wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than
+0.39 um, each over more than 1 um), which finds no violation. The query
+was run outside CI and is not kept in the repository.
 
 3. Records outside the sign-off run
 ===================================
@@ -1752,4 +1753,6 @@ took 20 minutes of wall time for its three corners side by side, and ``make
 dark-slot-long`` on 2bfa096 45 minutes for its two. ``.ci/run`` on a fresh
 clone of 1866299 took 1634 s of wall time and passed, with the channel's
 sign-off open on dark_residue alone (1094 s for its rows and 212 s for its
-faults).
+faults). ``.ci/run`` on a fresh clone of b1ca5b8 took 1196 s of wall time
+and passed, with the channel's sign-off open on dark_residue alone (793 s
+for its rows and 155 s for its faults).

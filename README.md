@@ -49,8 +49,8 @@ design failure and its fix, are doc/design_notes.rst.
 ## 2. Results
 
 The following table gives the binding rows of the specification from
-`signoff run signoff/sapdet.toml` on 4c2469d. Each figure is the worst over
-the corners tt, ss_cold and ff_hot. The seven drawn analog blocks were
+`signoff run signoff/sapdet.toml` in `.ci/run` on b1ca5b8. Each figure is
+the worst over the corners tt, ss_cold and ff_hot. The seven drawn analog blocks were
 simulated from their extracted layouts, the input lines and the mode
 decoder from their netlists, and the wiring between the blocks is
 estimated, so the sign-off labels the channel's rows "met on the
@@ -62,22 +62,22 @@ false-fail rate reads 0.073% against 0.1%).
 
 | Row | Limit | Worst figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, 4c2469d |
-| responsivity drift, 0 to 100 C | <= 15% | 12.4% | ss_cold | met on the schematic | drift, 4c2469d |
-| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, 4c2469d |
-| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.59 mV (30 samples) | tt | met on the schematic | offset, 4c2469d |
-| supply rejection at 100 kHz | >= 30 dB | 54.8 dB | tt | met on the schematic | psrr, 4c2469d |
-| test-mode gain against normal gain | <= 2% | 1.00% | ff_hot | met on the schematic | gain, 4c2469d |
-| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, 4c2469d |
-| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14084 V/W | tt | met on the schematic | rf, 4c2469d |
-| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12172 V/W | ff_hot | met on the schematic | rf, 4c2469d |
-| phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, 4c2469d |
-| model against transistors | <= 10% | 0.63% | ss_cold | met on the schematic | model, c16688c |
-| mode decoder bench failures | 0 | 0 | | met | logic, 4c2469d |
-| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, 4c2469d |
-| mode decoder violations | 0 | 0 | | met | flow, 4c2469d |
-| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, 4c2469d |
-| output disturbance from the chip's logic, settled or peak, worst of 100, 200 and 400 MHz clocks (stretch) | <= 1 mV | 0.60 mV | ff_hot | met on the schematic | disturb, 4c2469d |
+| responsivity, 41 GHz, -25 dBm, 200 ns after the RF starts | >= 400 V/W | 1439 V/W | ff_hot | met on the schematic | rf, b1ca5b8 |
+| responsivity drift, 0 to 100 C | <= 15% | 12.4% | ss_cold | met on the schematic | drift, b1ca5b8 |
+| input reflection, 40.5 to 42.5 GHz | <= -8 dB | -17.1 dB | ff_hot | met on the schematic | s11, b1ca5b8 |
+| amplifier offset, mean and 3 sigma | within 4.5 mV | -1.59 mV (30 samples) | tt | met on the schematic | offset, b1ca5b8 |
+| supply rejection at 100 kHz | >= 30 dB | 54.8 dB | tt | met on the schematic | psrr, b1ca5b8 |
+| test-mode gain against normal gain | <= 2% | 1.00% | ff_hot | met on the schematic | gain, b1ca5b8 |
+| supply power | <= 250 uW | 215 uW | tt | met on the schematic | power, b1ca5b8 |
+| channel output over power, tt, 200 ns after the RF starts | >= 3800 V/W | 14087 V/W | tt | met on the schematic | rf, b1ca5b8 |
+| channel output over power, 200 ns after the RF starts | >= 3800 V/W | 12177 V/W | ff_hot | met on the schematic | rf, b1ca5b8 |
+| phase margin of the readout loop | >= 60 deg | 64.6 deg | ff_hot | met on the schematic | loop, b1ca5b8 |
+| model against transistors | <= 10% | 0.63% | ss_cold | met on the schematic | model, b1ca5b8 |
+| mode decoder bench failures | 0 | 0 | | met | logic, b1ca5b8 |
+| mode decoder slack | >= 0 ns | 0.118 ns | | met | flow, b1ca5b8 |
+| mode decoder violations | 0 | 0 | | met | flow, b1ca5b8 |
+| NEP at 10 kHz (stretch) | <= 150 pW/rtHz | 98 pW/rtHz, from .noise | tt | met on the schematic | noise, b1ca5b8 |
+| output disturbance from the chip's logic, settled or peak, worst of 100, 200 and 400 MHz clocks (stretch) | <= 1 mV | 0.60 mV | ff_hot | met on the schematic | disturb, b1ca5b8 |
 
 ## 3. Tools and set-up
 
