@@ -136,9 +136,9 @@ difference.
 The characteristics below come from the sign-off run of commit b1ca5b8
 (``signoff run signoff/sapdet.toml`` in ``.ci/run``), at the corners tt
 (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
-1.32 V, 100 C, bcs passives), unless a row names another run. The figure is the worst over the
-corners, with its corner. A row marked 30 samples is judged on 30
-fixed-seed mismatch samples. The source "blocks extracted" means the seven
+1.32 V, 100 C, bcs passives), unless a row names another run. The figure is
+the worst over the corners, with its corner. A row marked 30 samples is
+judged on 30 fixed-seed mismatch samples. The source "blocks extracted" means the seven
 drawn analog blocks simulated from their extracted layouts, the input
 lines and the mode decoder from their netlists, and the wiring between the
 blocks estimated (section 9). The sign-off labels these rows "met on the

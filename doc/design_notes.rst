@@ -1563,8 +1563,9 @@ inside the 1 um gate would stand 0.2 um apart. Each riser is therefore
 0.3 um wide and flush with its own gate edge, so the two stand 0.4 um
 apart, and their 0.4 um via landings, at different heights, keep 0.35 um
 from the other riser. The extracted inn to inp capacitance is 9.8 fF, and
-the block's phase margin row reads 64.4 deg (sign-off run of
-sapdet_opamp.toml on b1ca5b8).
+the block's phase margin row reads 64.4 deg with the op-amp extracted and
+its neighbours from their schematics (sign-off run of sapdet_opamp.toml
+on b1ca5b8).
 
 The sign-off's DRC does not report M1.e between two lines that are both
 wide. The kit's deck checks the rule as the separation of Metal1 from its
